@@ -1,0 +1,121 @@
+first-integrator settling on a 0.5 V differential step, loaded by stage 2 and the latch
+* ------------------------------------------------------------------
+* settle.sp  First-integrator settling and strobe timing
+* ------------------------------------------------------------------
+.include spice/int1.spice
+.include spice/int2.spice
+
+* ------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------
+* CLK rises at tfirst + k tclk, which ends P2 of cycle k-1. EN rises
+* between the first two falling CLK edges, so the synchronizer is flushed
+* to zero before it is set and RST falls at the rising edge of cycle kwake.
+* Raising EN at time zero would leave the synchronizer masters in their
+* operating-point states and RST a cycle early or late.
+.param tclk   = 62.5n
+.param tedge  = 150p
+.param tfirst = 10n
+.param ten    = 60n
+.param kwake  = 7
+.param twake  = {tfirst + kwake*tclk}
+.param tin    = {twake + 0.75*tclk}
+.param tsel   = {twake + tclk + 5n}
+
+* ------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------
+vdda  vdda_s 0 {vdd}
+rdda  vdda_s vdda 0.5
+vddd  vddd_s 0 {vdd}
+rddd  vddd_s vddd 0.5
+vrefp refp_s 0 1.15
+rrefp refp_s refp 10
+vrefn refn_s 0 0.65
+rrefn refn_s refn 10
+vvcm  vcm_s 0 0.9
+rvcm  vcm_s vcm 20
+
+* ------------------------------------------------------------------
+* Clock and enable
+* ------------------------------------------------------------------
+vclk clk_s 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} 31.1n {tclk})
+rclk clk_s clk 50
+ven  en_s 0 pulse(0 {vdd} {ten} {tedge} {tedge} 10u 20u)
+ren  en_s en 50
+
+* ------------------------------------------------------------------
+* Input, changed in the middle of P2
+* ------------------------------------------------------------------
+* Each side is VCM plus a 0.5 V square and a -0.25 V step, both from tin.
+* The input is zero for the cycle after RST, which with y1 = 1 takes I1
+* to -0.25 V, and then alternates +0.5 V and -0.5 V differential.
+vinpc inp_c 0 0.9
+vinpa inp_a inp_c pulse(0 0.5 {tin} {tedge} {tedge} {tclk - tedge} {2*tclk})
+vinpb inp_s inp_a pulse(0 -0.25 {tin} {tedge} {tedge} 10u 20u)
+rinp  inp_s inp 100
+vinnc inn_c 0 0.9
+vinna inn_a inn_c pulse(0 -0.5 {tin} {tedge} {tedge} {tclk - tedge} {2*tclk})
+vinnb inn_s inn_a pulse(0 0.25 {tin} {tedge} {tedge} 10u 20u)
+rinn  inn_s inn 100
+
+* ------------------------------------------------------------------
+* Quantizer bit, changed just after STB rises
+* ------------------------------------------------------------------
+* y1 = 1 up to the first plus cycle, then 0 with a positive input and 1
+* with a negative one, so every P2 moves I1 by 0.5 V differential.
+vy1  y1_s  0 pulse({vdd} 0 {tsel} {tedge} {tedge} {tclk - tedge} {2*tclk})
+ry1  y1_s  y1 100
+vy1b y1b_s 0 pulse(0 {vdd} {tsel} {tedge} {tedge} {tclk - tedge} {2*tclk})
+ry1b y1b_s y1b 100
+
+* ------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------
+xbias vdda 0 ben ib1 ib2 vcmi bias
+xclk  vddd 0 clk en p1 p1b p1d p1db p2 p2b p2d p2db stb pd pdb rst rstb ben clkgen
+xstr  vddd 0 refp refn pd pdb
++     tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14
++     tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 string
+xint1 vdda 0 ib1 pd inp inn tap0 tap28 vcm vcmi i1p i1n
++     d1p d1pb d1n d1nb p1 p1b p1d p1db p2 p2b rst rstb int1
+xdac1 vddd 0 y1 y1b p2d d1p d1pb d1n d1nb dac1
+
+* ------------------------------------------------------------------
+* Loads of I1
+* ------------------------------------------------------------------
+* Stage 2 takes its 3-bit DAC levels from VCM through 300 ohm, so I2
+* holds near -0.25 V while I1 alternates.
+rd2p  vcm d2p 300
+rd2n  vcm d2n 300
+xint2 vdda 0 ib2 pd i1p i1n tap0 tap28 d2p d2n vcm vcmi i2p i2n
++     d1p d1pb d1n d1nb p1 p1b p1d p1db p2 p2b p2d p2db rst rstb int2
+xq1   vddd 0 stb i1p i1n tap14 tap14 q1 q1b latch
+xlq   q1  0 0 vddd vddd q1l  sky130_fd_sc_hd__inv_1
+xlqb  q1b 0 0 vddd vddd q1bl sky130_fd_sc_hd__inv_1
+
+* ------------------------------------------------------------------
+* Wiring estimates, as in the modulator core
+* ------------------------------------------------------------------
+cwi1p i1p 0 20f
+cwi1n i1n 0 20f
+cwi2p i2p 0 40f
+cwi2n i2n 0 40f
+cwstb stb 0 60f
+cwp1  p1  0 40f
+cwp2  p2  0 40f
+cwp1d p1d 0 40f
+cwp2d p2d 0 40f
+* strobe gates of the seven flash latches, about 5 fF each
+cfstb stb 0 35f
+
+.control
+set num_threads=1
+option klu
+set wr_singlescale
+set wr_vecnames
+save v(i1p) v(i1n) v(p1d) v(p2) v(p2d) v(stb) v(rst) v(inp) v(inn) v(tap28) v(tap0) v(d1p) v(d1n) v(vddd)
+tran 0.5n 2.02u
+wrdata settle_wave.txt v(i1p) v(i1n) v(p1d) v(p2) v(p2d) v(stb) v(rst) v(inp) v(inn) v(tap28) v(tap0) v(d1p) v(d1n) v(vddd)
+.endc
+.end

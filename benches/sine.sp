@@ -1,0 +1,63 @@
+Sevdel whole modulator, -6 dBFS sine
+* ------------------------------------------------------------------
+* sine.sp  Whole modulator on transistors, -6 dBFS sine
+* ------------------------------------------------------------------
+.include spice/sevdel.spice
+
+* ---------------------------------------------------------------- record
+* 16 MHz clock, 257 captured cycles after 16 for wake-up. The tone sits on
+* bin 3 of the 256-word record (187.5 kHz), coherent with it. 256 cycles
+* rather than 512 because the whole modulator runs at about 6.5 s a cycle
+* (review R7).
+.param tclk   = 62.5n
+.param nwake  = 16
+.param ncycle = 256
+.param fin    = {3/(ncycle*tclk)}
+.param tin    = {nwake*tclk}
+.param amp    = 0.125
+
+* ---------------------------------------------------------------- supplies and reference
+vdda  vdda_s 0 {vdd}
+rdda  vdda_s vdda 0.5
+vddd  vddd_s 0 {vdd}
+rddd  vddd_s vddd 0.5
+vrefp refp_s 0 1.15
+rrefp refp_s refp 10
+vrefn refn_s 0 0.65
+rrefn refn_s refn 10
+vvcm  vcm_s 0 0.9
+rvcm  vcm_s vcm 20
+
+* ---------------------------------------------------------------- clock, enable, input
+vclk clk_s 0 pulse(0 {vdd} 10n 150p 150p 31.1n {tclk})
+rclk clk_s clk 50
+ven  en_s 0 pwl(0 0 15n 0 15.15n {vdd})
+ren  en_s en 50
+vinp inp_s 0 sin(0.9 {amp} {fin} {tin})
+rinp inp_s inp 100
+vinn inn_s 0 sin(0.9 {-amp} {fin} {tin})
+rinn inn_s inn 100
+
+* ---------------------------------------------------------------- device under test
+xdut vdda vddd 0 clk en inp inn refp refn vcm y1 t1 t2 t3 t4 t5 t6 t7 sevdel
+
+* ---------------------------------------------------------------- logic input load
+xl0 y1 0 0 vddd vddd l0 sky130_fd_sc_hd__inv_1
+xl1 t1 0 0 vddd vddd l1 sky130_fd_sc_hd__inv_1
+xl2 t2 0 0 vddd vddd l2 sky130_fd_sc_hd__inv_1
+xl3 t3 0 0 vddd vddd l3 sky130_fd_sc_hd__inv_1
+xl4 t4 0 0 vddd vddd l4 sky130_fd_sc_hd__inv_1
+xl5 t5 0 0 vddd vddd l5 sky130_fd_sc_hd__inv_1
+xl6 t6 0 0 vddd vddd l6 sky130_fd_sc_hd__inv_1
+xl7 t7 0 0 vddd vddd l7 sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+option klu
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(y1) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(inp) v(inn)
+tran 1n 17.2u
+wrdata sine.dat v(clk) v(y1) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(inp) v(inn)
+.endc
+.end

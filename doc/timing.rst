@@ -1,0 +1,49 @@
+=========================
+Whole-modulator run times
+=========================
+
+1 Timing runs
+=============
+
+Before the long benches were written, a 32-cycle whole-modulator transient
+(benches/dc.sp cut to 2 us, bias and mod on transistors with the kit cells)
+was timed at tt and ss, one ngspice thread each, on this project's 8-core
+development machine with other runs beside it. The table lists the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Solver
+     - Run
+     - Seconds a cycle
+   * - tt
+     - SPARSE (ngspice default)
+     - first OTA cut, 32 cycles, 267 s
+     - 8.3
+   * - tt
+     - KLU
+     - first OTA cut, 8 cycles, 51 s
+     - 6.4
+   * - tt
+     - KLU
+     - present circuit, 32 cycles, 128 s
+     - 4.0
+   * - ss
+     - KLU
+     - present circuit, 32 cycles, 177 s
+     - 5.5
+
+KLU is set in every whole-modulator deck (`option klu`), which was 27%
+faster on the same deck. A larger transient step did not help, because the
+clock edges set the step.
+
+2 Consequences
+==============
+
+A 512-cycle sine record would take about 47 CPU-minutes at ss and 34 at tt,
+above the 45 CPU-minute bound of the plan at ss, so the sine record is 256
+cycles (272 cycles simulated with the wake-up, about 18 minutes at tt). The
+dc bench simulates 273 cycles at every corner, about 25 minutes at ss.
+Each bench's minutes in signoff/sevdel.toml is twice its measured need
+rounded up: 60 for sine and 90 for dc, since the ss dc run is the longest.

@@ -1,0 +1,46 @@
+* ------------------------------------------------------------------
+* latch.spice  StrongARM comparator with signal and reference pairs
+* ------------------------------------------------------------------
+.subckt latch VDDD VSS STB INP INN RP RN Q QB
+
+* ------------------------------------------------------------------
+* Tail and input pairs
+* ------------------------------------------------------------------
+* Left drain DL is pulled by INP and RN, right drain DR by INN and RP.
+* Input devices are sized for offset only, to keep the kickback onto the
+* string taps and integrator outputs small.
+XM0  TAIL STB VSS  VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ tail, 0.9 ns decision at ss -40 C for 1 mV, slow enough for XM5 to XM8 to regenerate first
+XM1  DL   INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.7  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ 2.8 um2, sigma Vt 3.3 mV at 5.46 mV um, 4 devices give about 6.5 mV
+XM2  DL   RN  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.7  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ matches XM1
+XM3  DR   INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.7  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ matches XM1
+XM4  DR   RP  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.7  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ matches XM1
+
+* ------------------------------------------------------------------
+* Regenerative pair
+* ------------------------------------------------------------------
+XM5  OL   OR   DL   VSS  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ regenerates before OL and OR both fall
+XM6  OR   OL   DR   VSS  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches XM5
+XM7  OL   OR   VDDD VDDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ restores the high output
+XM8  OR   OL   VDDD VDDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches XM7
+
+* ------------------------------------------------------------------
+* Precharge
+* ------------------------------------------------------------------
+* DL and DR are precharged too, so no charge from the last decision is
+* left to bias the next one.
+XM9  OL   STB  VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ resets OL within 2 ns
+XM10 OR   STB  VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XM9
+XM11 DL   STB  VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ resets DL within 2 ns
+XM12 DR   STB  VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XM11
+
+* ------------------------------------------------------------------
+* Output SR latch
+* ------------------------------------------------------------------
+* A NAND input loads OL differently with Q high and with Q low, which
+* gave 20 mV of hysteresis. Buffers keep that load off the regenerative
+* nodes. OL falls for a one, so its buffer drives the active-low set input.
+XBUFL  OL VSS VSS VDDD VDDD SETB sky130_fd_sc_hd__buf_1
+XBUFR  OR VSS VSS VDDD VDDD RSTB sky130_fd_sc_hd__buf_1
+XSET   SETB QB VSS VSS VDDD VDDD Q  sky130_fd_sc_hd__nand2_1
+XRESET RSTB Q  VSS VSS VDDD VDDD QB sky130_fd_sc_hd__nand2_1
+.ends latch

@@ -1,0 +1,95 @@
+* ------------------------------------------------------------------
+* ota.spice  Folded cascode with boosted NMOS cascodes
+* ------------------------------------------------------------------
+.subckt ota VDDA VSS IB PD INP INN OUTP OUTN CMC VBC
+
+* ------------------------------------------------------------------
+* Bias lines
+* ------------------------------------------------------------------
+* Sizes come from gm/ID sweeps (W = 10 um, tt 27 C, ss -40 C, ff 85 C)
+* of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt. The top
+* side uses pfet_01v8 because its gm/gds at L = 0.5 to 1 is 60 to 200,
+* against 11 to 40 for pfet_01v8_lvt.
+XMNB    IB    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1  ad=0.58     as=0.58     pd=4.58     ps=4.58      $ 10 uA diode, 5 uA/um, Vgs close to the folding node level
+
+XMNS1   VBP   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1  ad=0.58     as=0.58     pd=4.58     ps=4.58      $ 10 uA for the tail gate
+XMPB    VBP   VBP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=6.4    l=1    nf=2  ad=0.928    as=1.856    pd=6.98     ps=13.96     $ two fingers of XMPT
+
+XMNS2   VBT   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1  ad=0.58     as=0.58     pd=4.58     ps=4.58      $ 10 uA for the top gate
+XMPBT   VBT   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10     l=1    nf=2  ad=1.45     as=2.9      pd=10.58    ps=21.16     $ two fingers of XMPTOP
+
+XMNS3   VCP   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1  ad=0.58     as=0.58     pd=4.58     ps=4.58      $ 10 uA for the PMOS cascode gate
+XMPCQ   NCP   VCP   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=2      l=1    nf=1  ad=0.58     as=0.58     pd=4.58     ps=4.58      $ triode, drops the Vsd of XMPTOP
+XMPCP   VCP   VCP   NCP   VDDA sky130_fd_pr__pfet_01v8     w=8      l=0.5  nf=1  ad=2.32     as=2.32     pd=16.58    ps=16.58     $ XMPC density at 10 uA
+
+* ------------------------------------------------------------------
+* Input pair and tail
+* ------------------------------------------------------------------
+XMPT    TAIL  VBP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=179.2  l=1    nf=56 ad=25.984   as=26.912   pd=195.44   ps=202.42    $ 294 uA tt, 160 uA at ss -40 C with 6.5 uA IB, so 80 uA a side of slew
+XMP1    FN    INP   TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=30     l=0.35 nf=6  ad=4.35     as=5.8      pd=31.74    ps=42.32     $ gm 1.18 mS tt, >= 0.65 mS at ss -40 C with 80 uA
+XMP2    FP    INN   TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=30     l=0.35 nf=6  ad=4.35     as=5.8      pd=31.74    ps=42.32     $ matches XMP1
+
+* ------------------------------------------------------------------
+* Folding sinks
+* ------------------------------------------------------------------
+* Each side sinks 28 units from IB and 28 units from CMC, so the
+* one-unit replica below carries 1/28 of a side by unit count.
+XMNF1   FN    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=39.2   l=0.5  nf=28 ad=5.684    as=6.09     pd=47.32    ps=50.7      $ 196 uA fixed part, 5 uA/um like XMNB
+XMNF2   FP    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=39.2   l=0.5  nf=28 ad=5.684    as=6.09     pd=47.32    ps=50.7      $ matches XMNF1
+XMNK1   FN    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=14     l=0.5  nf=28 ad=2.03     as=2.175    pd=22.12    ps=23.7      $ about 75 uA, CMC near Vgs(XMNB)
+XMNK2   FP    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=14     l=0.5  nf=28 ad=2.03     as=2.175    pd=22.12    ps=23.7      $ matches XMNK1
+
+* ------------------------------------------------------------------
+* Regulated NMOS cascodes
+* ------------------------------------------------------------------
+* The boosters hold the folding nodes at their own Vgs (0.39 V at ff
+* 85 C, higher at ss -40 C), which sets the output floor. The cascodes are
+* short so that each booster sees only about 0.1 pF, which puts its
+* unity-gain frequency (estimate, near 300 MHz) above the 80 to 130 MHz
+* loop crossover of the integrator in P2, so the doublet settles within
+* the phase.
+XMNC1   OUTN  GN    FN    VSS  sky130_fd_pr__nfet_01v8     w=36     l=0.25 nf=8  ad=5.22     as=6.525    pd=38.32    ps=47.9      $ 125 uA, short to keep the booster load small
+XMNC2   OUTP  GP    FP    VSS  sky130_fd_pr__nfet_01v8     w=36     l=0.25 nf=8  ad=5.22     as=6.525    pd=38.32    ps=47.9      $ matches XMNC1
+XMB1    GN    FN    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=40     l=0.35 nf=4  ad=5.8      as=8.7      pd=41.16    ps=61.74     $ booster, 10 uA at 0.25 uA/um, weak inversion for a low Vgs
+XMB2    GP    FP    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=40     l=0.35 nf=4  ad=5.8      as=8.7      pd=41.16    ps=61.74     $ matches XMB1
+XML1    GN    VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10     l=1    nf=2  ad=1.45     as=2.9      pd=10.58    ps=21.16     $ booster load, two fingers of XMPTOP
+XML2    GP    VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10     l=1    nf=2  ad=1.45     as=2.9      pd=10.58    ps=21.16     $ matches XML1
+
+* ------------------------------------------------------------------
+* PMOS top sources and cascodes
+* ------------------------------------------------------------------
+XMPTOP1 NT1   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=140    l=1    nf=28 ad=20.3     as=21.75    pd=148.12   ps=158.7     $ 125 uA, gm/gds about 150 at Vsd 0.25 V
+XMPTOP2 NT2   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=140    l=1    nf=28 ad=20.3     as=21.75    pd=148.12   ps=158.7     $ matches XMPTOP1
+XMPC1   OUTN  VCP   NT1   VDDA sky130_fd_pr__pfet_01v8     w=96     l=0.5  nf=8  ad=13.92    as=17.4     pd=98.32    ps=122.9     $ 125 uA, gm/ID 12, gm/gds about 60
+XMPC2   OUTP  VCP   NT2   VDDA sky130_fd_pr__pfet_01v8     w=96     l=0.5  nf=8  ad=13.92    as=17.4     pd=98.32    ps=122.9     $ matches XMPC1
+
+* ------------------------------------------------------------------
+* Replica of one side at 1/28, makes VBC
+* ------------------------------------------------------------------
+* VBC is the CMC at which the sinks balance the tail and top currents,
+* so the CMFB settles the outputs at VCM. The replica inputs take half a
+* unit from each input so the summing nodes stay balanced.
+XMPTR   TR    VBP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=3.2    l=1    nf=1  ad=0.928    as=0.928    pd=6.98     ps=6.98      $ one finger of XMPT, half a side's tail share
+XMPIR1  FR    INP   TR    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.54   l=0.35 nf=1  ad=0.1566   as=0.1566   pd=1.66     ps=1.66      $ half of a 1/28 XMP1
+XMPIR2  FR    INN   TR    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.54   l=0.35 nf=1  ad=0.1566   as=0.1566   pd=1.66     ps=1.66      $ half of a 1/28 XMP1
+XMNFR   FR    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1.4    l=0.5  nf=1  ad=0.406    as=0.406    pd=3.38     ps=3.38      $ one unit of XMNF1
+XMNKR   FR    VBC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5    l=0.5  nf=1  ad=0.145    as=0.145    pd=1.58     ps=1.58      $ one unit of XMNK1
+XMNCR   VBC   GR    FR    VSS  sky130_fd_pr__nfet_01v8     w=1.29   l=0.25 nf=1  ad=0.3741   as=0.3741   pd=3.16     ps=3.16      $ XMNC1 length, cascode only
+XMBR    GR    FR    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10     l=0.35 nf=1  ad=2.9      as=2.9      pd=20.58    ps=20.58     $ quarter of XMB1
+XMLR    GR    VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=2.5    l=1    nf=1  ad=0.725    as=0.725    pd=5.58     ps=5.58      $ quarter of XML1
+XMPCR   VBC   VCP   NTR   VDDA sky130_fd_pr__pfet_01v8     w=3.43   l=0.5  nf=1  ad=0.9947   as=0.9947   pd=7.44     ps=7.44      $ XMPC1 length, cascode only
+XMPTOPR NTR   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=5      l=1    nf=1  ad=1.45     as=1.45     pd=10.58    ps=10.58     $ one unit of XMPTOP1
+
+* ------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------
+XMIN    PDB   PD    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 nf=1  ad=0.145    as=0.145    pd=1.58     ps=1.58      $ inverter
+XMIP    PDB   PD    VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=1      l=0.35 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ inverter
+XMDN    IB    PD    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ grounds every sink gate
+XMDK    CMC   PD    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ turns the CMC sinks off
+XMDB    VBC   PD    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ parks VBC at VSS
+XMDP1   VBP   PDB   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=1      l=0.35 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ turns the tail off
+XMDP2   VBT   PDB   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=1      l=0.35 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ turns the top sources and boosters off
+XMDP3   VCP   PDB   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=1      l=0.35 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ turns the PMOS cascodes off
+
+.ends ota

@@ -1,0 +1,243 @@
+# ------------------------------------------------------------------
+# test_post_settle.py  Settle bench post-processing on made-up waves
+# ------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sevdel.post_settle import VECTORS, WAVE_FILE, measure, read_wave, strobe_gap
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SUPPLY = 1.8
+PERIOD = 62.5e-9
+EDGE = 150e-12
+TAP28 = 1.1485
+TAP0 = 0.6512
+CYCLES = 12
+WAKE_CYCLE = 2
+
+# 0.5% of a 0.5 V step
+STEP = 0.5
+TOLERANCE = 2.5e-3
+
+
+# ------------------------------------------------------------------
+# Synthetic bench waveforms
+# ------------------------------------------------------------------
+def pulses(t, intervals):
+    """Logic signal high over each (start, end), with mid-supply crossings there."""
+    value = np.zeros_like(t)
+    for start, end in intervals:
+        ramp = np.minimum((t - start) / EDGE + 0.5, (end - t) / EDGE + 0.5)
+        value = np.maximum(value, np.clip(ramp, 0.0, 1.0))
+    return SUPPLY * value
+
+
+def make_wave(tau_plus=2e-9, tau_minus=2e-9, scale=1.0, strobe_delays=None):
+    """Bench vectors for alternating +/-0.5 V steps of I1 with exponential settling.
+
+    Cycle k starts when P2 falls at 10 ns + k PERIOD. Even cycles sample
+    +0.5 V with y1 = 0 and odd ones -0.5 V with y1 = 1. Each I1 step is
+    scale times the ideal one and settles from the P2D edge with its tau.
+    """
+    t = np.arange(0.0, 10e-9 + (CYCLES + 0.05) * PERIOD, 0.1e-9)
+    boundary = 10e-9 + np.arange(CYCLES + 1) * PERIOD
+    if strobe_delays is None:
+        strobe_delays = [0.8e-9] * CYCLES
+    span = TAP28 - TAP0
+
+    p2 = [(start + 31.6e-9, stop + 0.5e-9) for start, stop in zip(boundary[:-1], boundary[1:])]
+    p2d = [(start + 0.3e-9, stop + 0.3e-9) for start, stop in p2]
+    stb = [(stop + delay, stop + 31.5e-9) for (_, stop), delay in zip(p2d, strobe_delays)]
+    p1d = [(start + 2.5e-9, start + 30e-9) for start in boundary[:-1]]
+
+    x = np.where(np.arange(CYCLES) % 2 == 0, 0.5, -0.5)
+    y1 = np.arange(CYCLES) % 2
+    inp = np.full_like(t, 0.9)
+    for k in range(CYCLES):
+        inside = (t >= boundary[k] - 15e-9) & (t < boundary[k + 1] - 15e-9)
+        inp[inside] = 0.9 + x[k] / 2
+
+    # I1 rests until the P2D edge, then settles towards its new level
+    i1 = np.full_like(t, -0.25)
+    level = -0.25
+    for k in range(WAKE_CYCLE, CYCLES):
+        t0 = p2d[k][0]
+        step = scale * 0.5 * (x[k] - (span if y1[k] else -span))
+        tau = tau_plus if step > 0 else tau_minus
+        after = t >= t0
+        i1[after] = level + step * (1.0 - np.exp(-(t[after] - t0) / tau))
+        level += step
+
+    vectors = {
+        "v(i1p)": 0.9 + i1 / 2,
+        "v(i1n)": 0.9 - i1 / 2,
+        "v(p1d)": pulses(t, p1d),
+        "v(p2)": pulses(t, p2),
+        "v(p2d)": pulses(t, p2d),
+        "v(stb)": pulses(t, stb),
+        "v(rst)": pulses(t, [(-1.0, boundary[WAKE_CYCLE] + 0.6e-9)]),
+        "v(inp)": inp,
+        "v(inn)": 1.8 - inp,
+        "v(tap28)": np.full_like(t, TAP28),
+        "v(tap0)": np.full_like(t, TAP0),
+        "v(d1p)": pulses(t, [p2d[k] for k in range(CYCLES) if y1[k]]),
+        "v(d1n)": pulses(t, [p2d[k] for k in range(CYCLES) if not y1[k]]),
+        "v(vddd)": np.full_like(t, SUPPLY),
+    }
+    return t, vectors
+
+
+def write_wave(folder, t, vectors):
+    path = Path(folder) / WAVE_FILE
+    header = "time " + " ".join(VECTORS)
+    data = np.column_stack([t] + [vectors[name] for name in VECTORS])
+    np.savetxt(path, data, header=header, comments="")
+    return path
+
+
+def expected_settle(tau, window=30.9e-9):
+    """Time for a full step of STEP to come within TOLERANCE of its end-of-window value."""
+    return tau * np.log(STEP / (TOLERANCE + STEP * np.exp(-window / tau)))
+
+
+def run_post(folder):
+    return subprocess.run(
+        [sys.executable, "-m", "sevdel.post_settle"],
+        cwd=ROOT,
+        env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
+        capture_output=True,
+        text=True,
+    )
+
+
+def figures(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        if " = " in line:
+            name, number = line.split(" = ")
+            values[name] = float(number)
+    return values
+
+
+# ------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------
+def test_exponential_settling_time(tmp_path):
+    path = write_wave(tmp_path, *make_wave(tau_plus=2e-9, tau_minus=2e-9))
+    worst, error, steps = measure(read_wave(path))
+    assert worst == pytest.approx(expected_settle(2e-9), rel=0.02)
+    assert error < 1e-3
+    assert {np.sign(step["ideal"]) for step in steps} == {1.0, -1.0}
+    assert steps[-1]["ideal"] == pytest.approx(-0.5 * (0.5 + TAP28 - TAP0), rel=1e-3)
+
+
+@pytest.mark.parametrize("tau_plus, tau_minus", [(3e-9, 1.5e-9), (1.5e-9, 3e-9)])
+def test_worst_of_both_signs(tmp_path, tau_plus, tau_minus):
+    path = write_wave(tmp_path, *make_wave(tau_plus=tau_plus, tau_minus=tau_minus))
+    worst, _, _ = measure(read_wave(path))
+    assert worst == pytest.approx(expected_settle(3e-9), rel=0.02)
+
+
+def test_prints_three_figures(tmp_path):
+    write_wave(tmp_path, *make_wave(tau_plus=2.5e-9, tau_minus=2e-9))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert set(values) == {"t_ns", "stb_gap_ns", "step_error_pct"}
+    assert values["t_ns"] == pytest.approx(expected_settle(2.5e-9) * 1e9, rel=0.02)
+    assert values["stb_gap_ns"] == pytest.approx(0.8, abs=0.02)
+    assert values["step_error_pct"] < 0.1
+
+
+# ------------------------------------------------------------------
+# Step size and sign
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("scale, percent", [(0.5, 50.0), (-1.0, 200.0), (1.02, 2.0)])
+def test_step_error(tmp_path, scale, percent):
+    path = write_wave(tmp_path, *make_wave(scale=scale))
+    _, error, _ = measure(read_wave(path))
+    assert error * 100 == pytest.approx(percent, rel=0.02)
+
+
+def test_step_that_never_settles_raises(tmp_path):
+    path = write_wave(tmp_path, *make_wave(tau_minus=12e-9))
+    with pytest.raises(ValueError, match="still moving"):
+        measure(read_wave(path))
+
+
+# ------------------------------------------------------------------
+# Strobe gap
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("early, late", [(0.3e-9, 0.9e-9), (0.9e-9, 0.3e-9)])
+def test_smallest_strobe_gap(tmp_path, early, late):
+    delays = [0.6e-9] * CYCLES
+    delays[4], delays[9] = early, late
+    path = write_wave(tmp_path, *make_wave(strobe_delays=delays))
+    assert strobe_gap(read_wave(path)) == pytest.approx(0.3e-9, abs=0.02e-9)
+
+
+def test_strobe_before_p2d_fall_is_negative(tmp_path):
+    delays = [0.6e-9] * CYCLES
+    delays[6] = -0.4e-9
+    path = write_wave(tmp_path, *make_wave(strobe_delays=delays))
+    assert strobe_gap(read_wave(path)) == pytest.approx(-0.4e-9, abs=0.02e-9)
+
+
+def test_strobes_during_reset_are_ignored(tmp_path):
+    delays = [0.6e-9] * CYCLES
+    delays[0] = 0.1e-9
+    path = write_wave(tmp_path, *make_wave(strobe_delays=delays))
+    assert strobe_gap(read_wave(path)) == pytest.approx(0.6e-9, abs=0.02e-9)
+
+
+# ------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------
+def test_no_reset_fall_raises(tmp_path):
+    t, vectors = make_wave()
+    vectors["v(rst)"] = np.full_like(t, SUPPLY)
+    with pytest.raises(ValueError, match="RST"):
+        measure(read_wave(write_wave(tmp_path, t, vectors)))
+
+
+def test_too_few_steps_raises(tmp_path):
+    t, vectors = make_wave()
+    keep = t < 10e-9 + 6 * PERIOD
+    path = write_wave(tmp_path, t[keep], {name: value[keep] for name, value in vectors.items()})
+    with pytest.raises(ValueError, match="needed"):
+        measure(read_wave(path))
+
+
+def test_both_selects_high_raises(tmp_path):
+    t, vectors = make_wave()
+    vectors["v(d1n)"] = vectors["v(p2d)"]
+    with pytest.raises(ValueError, match="both high"):
+        measure(read_wave(write_wave(tmp_path, t, vectors)))
+
+
+def test_missing_file_fails(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "t_ns" not in result.stdout
+
+
+def test_garbled_file_fails(tmp_path):
+    path = write_wave(tmp_path, *make_wave())
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].rsplit(" ", 3)[0]
+    path.write_text("\n".join(lines) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "t_ns" not in result.stdout
+
+
+def test_wrong_vector_order_fails(tmp_path):
+    path = write_wave(tmp_path, *make_wave())
+    text = path.read_text().replace("v(i1p) v(i1n)", "v(i1n) v(i1p)", 1)
+    path.write_text(text)
+    assert run_post(tmp_path).returncode != 0

@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------
+# test_tables.py  One-point runs of the gm/ID and delay tables
+# ------------------------------------------------------------------
+import csv
+
+import pytest
+
+from sevdel import tables
+
+
+def read_csv(path):
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def test_one_point_gmid(tmp_path):
+    paths = tables.gmid_tables("tt", tmp_path, tmp_path / "work", devices=["nfet_01v8"],
+                               vgs_start=0.9, vgs_stop=0.9, vgs_step=0.01)
+    assert [path.name for path in paths] == ["gmid_nfet_01v8_tt.csv"]
+    rows = read_csv(paths[0])
+    assert [float(row["l_um"]) for row in rows] == [0.15, 0.5, 1.0, 2.0]
+
+    # Operating point of W = 5 um, L = 0.15 um at VGS = VDS = 0.9 V, tt 27 C
+    short = rows[0]
+    assert float(short["vgs_v"]) == pytest.approx(0.9)
+    assert float(short["id_a"]) == pytest.approx(2.322e-4, rel=0.01)
+    assert float(short["gm_id_per_v"]) == pytest.approx(1.7885e-3 / 2.322e-4, rel=0.01)
+    assert float(short["id_w_a_per_um"]) == pytest.approx(2.322e-4 / 5, rel=0.01)
+    assert float(short["gm_gds"]) == pytest.approx(1.7885e-3 / 1.01514e-4, rel=0.01)
+    assert float(short["ft_hz"]) == pytest.approx(1.7885e-3 / (2 * 3.14159 * 3.91225e-15),
+                                                  rel=0.01)
+
+    # Longer channels carry less current at the same bias
+    currents = [float(row["id_a"]) for row in rows]
+    assert currents == sorted(currents, reverse=True)
+
+
+def test_one_load_delay(tmp_path):
+    arcs = [("inv_1", "A", {}, "Y", True)]
+    path = tables.delay_table("tt", tmp_path, tmp_path / "work", arcs=arcs, loads=(10,),
+                              flop=False)
+    (row,) = read_csv(path)
+    assert (row["cell"], row["arc"], row["load_ff"]) == ("inv_1", "A->Y", "10")
+
+    # The single PMOS pulls up slower than the NMOS pulls down
+    rise, fall = float(row["tpd_out_rise_ps"]), float(row["tpd_out_fall_ps"])
+    assert 30 < fall < rise < 300
+    assert float(row["out_rise_10_90_ps"]) > float(row["out_fall_90_10_ps"]) > 10
+
+
+def test_missing_latch_is_a_clear_error(tmp_path):
+    with pytest.raises(tables.TableError, match="latch table needs"):
+        tables.latch_table("tt", tmp_path, tmp_path / "work", latch_spice=tmp_path / "none.spice")
+
+
+def test_wrong_pins_are_caught(tmp_path):
+    arcs = [("nand2_1", "A", {}, "Y", True)]
+    with pytest.raises(tables.TableError, match="pins"):
+        tables.delay_table("tt", tmp_path, tmp_path / "work", arcs=arcs, loads=(10,), flop=False)
+
+
+def test_command_line_rejects_unknown_table(capsys):
+    with pytest.raises(SystemExit):
+        tables.main(["--tables", "gmid,noise"])
+    assert "unknown table" in capsys.readouterr().err

@@ -8,7 +8,7 @@ module cancel (
     input  logic              rst_n,
     input  logic              y1,
     input  logic [7:1]        t,
-    output logic signed [5:0] w,
+    output logic        [5:0] w,
     output logic              valid
 );
 

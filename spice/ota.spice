@@ -64,21 +64,34 @@ XMPC1   OUTN  VCP   NT1   VDDA sky130_fd_pr__pfet_01v8     w=96     l=0.5  nf=8 
 XMPC2   OUTP  VCP   NT2   VDDA sky130_fd_pr__pfet_01v8     w=96     l=0.5  nf=8  ad=13.92    as=17.4     pd=98.32    ps=122.9     $ matches XMPC1
 
 * ------------------------------------------------------------------
-* Replica of one side at 1/28, makes VBC
+* Replica of one side at 1/28, makes VBR
 * ------------------------------------------------------------------
-* VBC is the CMC at which the sinks balance the tail and top currents,
+* VBR is the CMC at which the sinks balance the tail and top currents,
 * so the CMFB settles the outputs at VCM. The replica inputs take half a
 * unit from each input so the summing nodes stay balanced.
 XMPTR   TR    VBP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=3.2    l=1    nf=1  ad=0.928    as=0.928    pd=6.98     ps=6.98      $ one finger of XMPT, half a side's tail share
 XMPIR1  FR    INP   TR    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.54   l=0.35 nf=1  ad=0.1566   as=0.1566   pd=1.66     ps=1.66      $ half of a 1/28 XMP1
 XMPIR2  FR    INN   TR    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.54   l=0.35 nf=1  ad=0.1566   as=0.1566   pd=1.66     ps=1.66      $ half of a 1/28 XMP1
 XMNFR   FR    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1.4    l=0.5  nf=1  ad=0.406    as=0.406    pd=3.38     ps=3.38      $ one unit of XMNF1
-XMNKR   FR    VBC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5    l=0.5  nf=1  ad=0.145    as=0.145    pd=1.58     ps=1.58      $ one unit of XMNK1
-XMNCR   VBC   GR    FR    VSS  sky130_fd_pr__nfet_01v8     w=1.29   l=0.25 nf=1  ad=0.3741   as=0.3741   pd=3.16     ps=3.16      $ XMNC1 length, cascode only
+XMNKR   FR    VBR   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5    l=0.5  nf=1  ad=0.145    as=0.145    pd=1.58     ps=1.58      $ one unit of XMNK1
+XMNCR   VBR   GR    FR    VSS  sky130_fd_pr__nfet_01v8     w=1.29   l=0.25 nf=1  ad=0.3741   as=0.3741   pd=3.16     ps=3.16      $ XMNC1 length, cascode only
 XMBR    GR    FR    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10     l=0.35 nf=1  ad=2.9      as=2.9      pd=20.58    ps=20.58     $ quarter of XMB1
 XMLR    GR    VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=2.5    l=1    nf=1  ad=0.725    as=0.725    pd=5.58     ps=5.58      $ quarter of XML1
-XMPCR   VBC   VCP   NTR   VDDA sky130_fd_pr__pfet_01v8     w=3.43   l=0.5  nf=1  ad=0.9947   as=0.9947   pd=7.44     ps=7.44      $ XMPC1 length, cascode only
+XMPCR   VBR   VCP   NTR   VDDA sky130_fd_pr__pfet_01v8     w=3.43   l=0.5  nf=1  ad=0.9947   as=0.9947   pd=7.44     ps=7.44      $ XMPC1 length, cascode only
 XMPTOPR NTR   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=5      l=1    nf=1  ad=1.45     as=1.45     pd=10.58    ps=10.58     $ one unit of XMPTOP1
+
+* ------------------------------------------------------------------
+* VBC buffer
+* ------------------------------------------------------------------
+* The replica sources only a few uA, too little to charge the CMC node
+* and the refresh capacitors within the wake precharge, so VBC is a
+* unity-gain copy of VBR with its own hold capacitor.
+XMNTB   TB    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=4      l=0.5  nf=2  ad=0.58     as=1.16     pd=4.58     ps=9.16      $ 20 uA tail, two units of XMNB, slews 1.2 pF by 0.8 V in 75 ns at ss
+XMNB1   BM    VBR   TB    VSS  sky130_fd_pr__nfet_01v8_lvt w=8      l=1    nf=2  ad=1.16     as=2.32     pd=8.58     ps=17.16     $ lvt keeps TB above 0.25 V at ss -40 C, WL = 8 um2 for a 1.5 mV offset
+XMNB2   VBC   VBC   TB    VSS  sky130_fd_pr__nfet_01v8_lvt w=8      l=1    nf=2  ad=1.16     as=2.32     pd=8.58     ps=17.16     $ matches XMNB1
+XMPB1   BM    BM    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10     l=1    nf=2  ad=1.45     as=2.9      pd=10.58    ps=21.16     $ 10 uA like XMPBT
+XMPB2   VBC   BM    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10     l=1    nf=2  ad=1.45     as=2.9      pd=10.58    ps=21.16     $ matches XMPB1
+XCBC    VBC   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                                         $ 0.5 pF, holds VBC through a refresh and sets the buffer phase margin
 
 * ------------------------------------------------------------------
 * Power-down
@@ -87,7 +100,8 @@ XMIN    PDB   PD    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5    l=0.15 nf=1 
 XMIP    PDB   PD    VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=1      l=0.35 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ inverter
 XMDN    IB    PD    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ grounds every sink gate
 XMDK    CMC   PD    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ turns the CMC sinks off
-XMDB    VBC   PD    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ parks VBC at VSS
+XMDB    VBC   PD    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ parks VBC and XCBC at VSS
+XMDR    VBR   PD    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ parks VBR at VSS
 XMDP1   VBP   PDB   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=1      l=0.35 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ turns the tail off
 XMDP2   VBT   PDB   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=1      l=0.35 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ turns the top sources and boosters off
 XMDP3   VCP   PDB   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=1      l=0.35 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58      $ turns the PMOS cascodes off

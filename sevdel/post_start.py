@@ -30,7 +30,11 @@ def final_value(t, y):
 
 
 def start_time(t, currents, t0=RAMP_END, tol=TOLERANCE):
-    """Worst time after t0 for every current to stay within tol of its final."""
+    """Worst time after t0 for every current to stay within tol of its final.
+
+    A current that ends below MINIMUM_CURRENT never started, so it is given
+    the whole window after t0, a lower bound on its start-up time.
+    """
     if t[-1] - t0 < 2e-6:
         raise ValueError("run ends too soon after the ramp to judge a final value")
     worst = 0.0
@@ -39,7 +43,9 @@ def start_time(t, currents, t0=RAMP_END, tol=TOLERANCE):
 
         # A core stuck at zero would settle trivially on a final of zero.
         if abs(final) < MINIMUM_CURRENT:
-            raise ValueError(f"{name} ends at {final * 1e6:.3f} uA: the bias did not start")
+            print(f"{name} ends at {final * 1e6:.3f} uA: the bias did not start in the run")
+            worst = max(worst, t[-1] - t0)
+            continue
         settle = time_to_settle(t, current, t0, final, tol * abs(final), allow_zero=True)
         worst = max(worst, settle)
     return worst

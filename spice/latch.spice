@@ -7,13 +7,29 @@
 * Tail and input pairs
 * ------------------------------------------------------------------
 * Left drain DL is pulled by INP and RN, right drain DR by INN and RP.
-* Input devices are sized for offset only, to keep the kickback onto the
-* string taps and integrator outputs small.
-XM0  TAIL STB VSS  VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ tail, 0.9 ns decision at ss -40 C for 1 mV, slow enough for XM5 to XM8 to regenerate first
+* Input devices are sized for offset only.
+XM0  TAIL STB VSS  VSS sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ tail, pulls TAIL down within the strobe edge so the pairs take their charge while XD1 to XD4 release theirs
 XM1  DL   INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.7  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ 2.8 um2, sigma Vt 3.3 mV at 5.46 mV um, 4 devices give about 6.5 mV
 XM2  DL   RN  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.7  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ matches XM1
 XM3  DR   INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.7  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ matches XM1
 XM4  DR   RP  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.7  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ matches XM1
+
+* ------------------------------------------------------------------
+* Kickback cancellation
+* ------------------------------------------------------------------
+* When TAIL falls from about 0.6 V at the strobe, each input device draws
+* channel charge from its gate. I2 holds its charge on about 0.5 pF while
+* the string taps recover through their own resistance, so without these
+* dummies the taps sat up to 0.25 V below I2 during the decision and the
+* outer flash thresholds moved inward by 150 mV. Each dummy holds an
+* inverted channel under its input while STB is low and gives it back as
+* STB rises. Their width is a timing balance against XM0 (flash threshold
+* error +56 mV at 1.5 um, +22 mV at 2.0 um and -30 mV at 2.7 um, tt), so
+* XM0 and the dummies must be changed together.
+XD1  STB  INP STB  VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.7  ad=0.667 as=0.667 pd=5.18 ps=5.18 $ cancels the charge of XM1, source and drain on STB
+XD2  STB  RN  STB  VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.7  ad=0.667 as=0.667 pd=5.18 ps=5.18 $ matches XD1 for XM2
+XD3  STB  INN STB  VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.7  ad=0.667 as=0.667 pd=5.18 ps=5.18 $ matches XD1 for XM3
+XD4  STB  RP  STB  VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.7  ad=0.667 as=0.667 pd=5.18 ps=5.18 $ matches XD1 for XM4
 
 * ------------------------------------------------------------------
 * Regenerative pair

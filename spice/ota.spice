@@ -16,10 +16,10 @@ XMNS1   VBP   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1 
 XMPB    VBP   VBP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=6.4    l=1    nf=2  ad=0.928    as=1.856    pd=6.98     ps=13.96     $ two fingers of XMPT
 
 XMNS2   VBT   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1  ad=0.58     as=0.58     pd=4.58     ps=4.58      $ 10 uA for the top gate
-XMPBT   VBT   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10     l=1    nf=2  ad=1.45     as=2.9      pd=10.58    ps=21.16     $ two fingers of XMPTOP
+XMPBT   VBT   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=6.6    l=1    nf=2  ad=0.957    as=1.914    pd=7.16     ps=14.32     $ 10 uA at 1.5 uA/um, sets XMPTOP above half the tail
 
 XMNS3   VCP   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1  ad=0.58     as=0.58     pd=4.58     ps=4.58      $ 10 uA for the PMOS cascode gate
-XMPCQ   NCP   VCP   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=2      l=1    nf=1  ad=0.58     as=0.58     pd=4.58     ps=4.58      $ triode, drops the Vsd of XMPTOP
+XMPCQ   NCP   VCP   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=1.4    l=1    nf=1  ad=0.406    as=0.406    pd=3.38     ps=3.38      $ triode, gives XMPTOP 0.30 V of Vsd at ss 85 C (gm/gds 41)
 XMPCP   VCP   VCP   NCP   VDDA sky130_fd_pr__pfet_01v8     w=8      l=0.5  nf=1  ad=2.32     as=2.32     pd=16.58    ps=16.58     $ XMPC density at 10 uA
 
 * ------------------------------------------------------------------
@@ -33,35 +33,39 @@ XMP2    FP    INN   TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=30     l=0.35 nf=6 
 * Folding sinks
 * ------------------------------------------------------------------
 * Each side sinks 28 units from IB and 28 units from CMC, so the
-* one-unit replica below carries 1/28 of a side by unit count.
-XMNF1   FN    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=39.2   l=0.5  nf=28 ad=5.684    as=6.09     pd=47.32    ps=50.7      $ 196 uA fixed part, 5 uA/um like XMNB
-XMNF2   FP    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=39.2   l=0.5  nf=28 ad=5.684    as=6.09     pd=47.32    ps=50.7      $ matches XMNF1
-XMNK1   FN    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=14     l=0.5  nf=28 ad=2.03     as=2.175    pd=22.12    ps=23.7      $ about 75 uA, CMC near Vgs(XMNB)
-XMNK2   FP    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=14     l=0.5  nf=28 ad=2.03     as=2.175    pd=22.12    ps=23.7      $ matches XMNK1
+* one-unit replica below carries 1/28 of a side by unit count. The top
+* current must exceed half the tail current at every corner. Otherwise a
+* fully steered tail cuts its cascode off, the booster drives the cascode
+* gate to VSS, and only the booster load can pull it back (18 ns at ss
+* -40 C, with a 0.7 V overshoot).
+XMNF1   FN    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=49     l=0.5  nf=28 ad=7.105    as=7.612    pd=57.12    ps=61.2      $ fixed part, 8.75 uA a unit at 5 uA/um like XMNB
+XMNF2   FP    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=49     l=0.5  nf=28 ad=7.105    as=7.612    pd=57.12    ps=61.2      $ matches XMNF1
+XMNK1   FN    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=17.5   l=0.5  nf=28 ad=2.537    as=2.719    pd=25.62    ps=27.45     $ CMC part, 0.36 of XMNF1 by width, CMC near Vgs(XMNB)
+XMNK2   FP    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=17.5   l=0.5  nf=28 ad=2.537    as=2.719    pd=25.62    ps=27.45     $ matches XMNK1
 
 * ------------------------------------------------------------------
 * Regulated NMOS cascodes
 * ------------------------------------------------------------------
 * The boosters hold the folding nodes at their own Vgs (0.39 V at ff
 * 85 C, higher at ss -40 C), which sets the output floor. The cascodes are
-* short so that each booster sees only about 0.1 pF, which puts its
+* short so that each booster sees only about 0.15 pF, which puts its
 * unity-gain frequency (estimate, near 300 MHz) above the 80 to 130 MHz
 * loop crossover of the integrator in P2, so the doublet settles within
 * the phase.
-XMNC1   OUTN  GN    FN    VSS  sky130_fd_pr__nfet_01v8     w=36     l=0.25 nf=8  ad=5.22     as=6.525    pd=38.32    ps=47.9      $ 125 uA, short to keep the booster load small
-XMNC2   OUTP  GP    FP    VSS  sky130_fd_pr__nfet_01v8     w=36     l=0.25 nf=8  ad=5.22     as=6.525    pd=38.32    ps=47.9      $ matches XMNC1
-XMB1    GN    FN    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=40     l=0.35 nf=4  ad=5.8      as=8.7      pd=41.16    ps=61.74     $ booster, 10 uA at 0.25 uA/um, weak inversion for a low Vgs
+XMNC1   OUTN  GN    FN    VSS  sky130_fd_pr__nfet_01v8     w=54     l=0.25 nf=12 ad=7.83     as=9.135    pd=57.48    ps=67.06     $ 155 uA tt, short to keep the booster load small
+XMNC2   OUTP  GP    FP    VSS  sky130_fd_pr__nfet_01v8     w=54     l=0.25 nf=12 ad=7.83     as=9.135    pd=57.48    ps=67.06     $ matches XMNC1
+XMB1    GN    FN    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=40     l=0.35 nf=4  ad=5.8      as=8.7      pd=41.16    ps=61.74     $ booster, 11 uA tt at 0.28 uA/um, weak inversion for a low Vgs
 XMB2    GP    FP    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=40     l=0.35 nf=4  ad=5.8      as=8.7      pd=41.16    ps=61.74     $ matches XMB1
-XML1    GN    VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10     l=1    nf=2  ad=1.45     as=2.9      pd=10.58    ps=21.16     $ booster load, two fingers of XMPTOP
+XML1    GN    VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10     l=1    nf=2  ad=1.45     as=2.9      pd=10.58    ps=21.16     $ booster load, two fingers of XMPTOP, 11 uA tt
 XML2    GP    VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10     l=1    nf=2  ad=1.45     as=2.9      pd=10.58    ps=21.16     $ matches XML1
 
 * ------------------------------------------------------------------
 * PMOS top sources and cascodes
 * ------------------------------------------------------------------
-XMPTOP1 NT1   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=140    l=1    nf=28 ad=20.3     as=21.75    pd=148.12   ps=158.7     $ 125 uA, gm/gds about 150 at Vsd 0.25 V
+XMPTOP1 NT1   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=140    l=1    nf=28 ad=20.3     as=21.75    pd=148.12   ps=158.7     $ 155 uA tt, 1.16 to 1.3 times half the tail over the corners, gm/gds 38 to 44
 XMPTOP2 NT2   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=140    l=1    nf=28 ad=20.3     as=21.75    pd=148.12   ps=158.7     $ matches XMPTOP1
-XMPC1   OUTN  VCP   NT1   VDDA sky130_fd_pr__pfet_01v8     w=96     l=0.5  nf=8  ad=13.92    as=17.4     pd=98.32    ps=122.9     $ 125 uA, gm/ID 12, gm/gds about 60
-XMPC2   OUTP  VCP   NT2   VDDA sky130_fd_pr__pfet_01v8     w=96     l=0.5  nf=8  ad=13.92    as=17.4     pd=98.32    ps=122.9     $ matches XMPC1
+XMPC1   OUTN  VCP   NT1   VDDA sky130_fd_pr__pfet_01v8     w=144    l=0.5  nf=12 ad=20.88    as=24.36    pd=147.5    ps=172.1     $ 155 uA tt, XMPCP density
+XMPC2   OUTP  VCP   NT2   VDDA sky130_fd_pr__pfet_01v8     w=144    l=0.5  nf=12 ad=20.88    as=24.36    pd=147.5    ps=172.1     $ matches XMPC1
 
 * ------------------------------------------------------------------
 * Replica of one side at 1/28, makes VBR
@@ -72,12 +76,12 @@ XMPC2   OUTP  VCP   NT2   VDDA sky130_fd_pr__pfet_01v8     w=96     l=0.5  nf=8 
 XMPTR   TR    VBP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=3.2    l=1    nf=1  ad=0.928    as=0.928    pd=6.98     ps=6.98      $ one finger of XMPT, half a side's tail share
 XMPIR1  FR    INP   TR    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.54   l=0.35 nf=1  ad=0.1566   as=0.1566   pd=1.66     ps=1.66      $ half of a 1/28 XMP1
 XMPIR2  FR    INN   TR    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.54   l=0.35 nf=1  ad=0.1566   as=0.1566   pd=1.66     ps=1.66      $ half of a 1/28 XMP1
-XMNFR   FR    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1.4    l=0.5  nf=1  ad=0.406    as=0.406    pd=3.38     ps=3.38      $ one unit of XMNF1
-XMNKR   FR    VBR   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5    l=0.5  nf=1  ad=0.145    as=0.145    pd=1.58     ps=1.58      $ one unit of XMNK1
-XMNCR   VBR   GR    FR    VSS  sky130_fd_pr__nfet_01v8     w=1.29   l=0.25 nf=1  ad=0.3741   as=0.3741   pd=3.16     ps=3.16      $ XMNC1 length, cascode only
+XMNFR   FR    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1.75   l=0.5  nf=1  ad=0.5075   as=0.5075   pd=4.08     ps=4.08      $ one unit of XMNF1
+XMNKR   FR    VBR   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.625  l=0.5  nf=1  ad=0.1812   as=0.1812   pd=1.83     ps=1.83      $ one unit of XMNK1
+XMNCR   VBR   GR    FR    VSS  sky130_fd_pr__nfet_01v8     w=1.929  l=0.25 nf=1  ad=0.5593   as=0.5593   pd=4.437    ps=4.437     $ XMNC1 length, cascode only
 XMBR    GR    FR    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10     l=0.35 nf=1  ad=2.9      as=2.9      pd=20.58    ps=20.58     $ quarter of XMB1
 XMLR    GR    VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=2.5    l=1    nf=1  ad=0.725    as=0.725    pd=5.58     ps=5.58      $ quarter of XML1
-XMPCR   VBR   VCP   NTR   VDDA sky130_fd_pr__pfet_01v8     w=3.43   l=0.5  nf=1  ad=0.9947   as=0.9947   pd=7.44     ps=7.44      $ XMPC1 length, cascode only
+XMPCR   VBR   VCP   NTR   VDDA sky130_fd_pr__pfet_01v8     w=5.143  l=0.5  nf=1  ad=1.491    as=1.491    pd=10.87    ps=10.87     $ XMPC1 length, cascode only
 XMPTOPR NTR   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=5      l=1    nf=1  ad=1.45     as=1.45     pd=10.58    ps=10.58     $ one unit of XMPTOP1
 
 * ------------------------------------------------------------------
@@ -86,12 +90,12 @@ XMPTOPR NTR   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=5      l=1    nf=1 
 * The replica sources only a few uA, too little to charge the CMC node
 * and the refresh capacitors within the wake precharge, so VBC is a
 * unity-gain copy of VBR with its own hold capacitor.
-XMNTB   TB    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=4      l=0.5  nf=2  ad=0.58     as=1.16     pd=4.58     ps=9.16      $ 20 uA tail, two units of XMNB, slews 1.2 pF by 0.8 V in 75 ns at ss
-XMNB1   BM    VBR   TB    VSS  sky130_fd_pr__nfet_01v8_lvt w=8      l=1    nf=2  ad=1.16     as=2.32     pd=8.58     ps=17.16     $ lvt keeps TB above 0.25 V at ss -40 C, WL = 8 um2 for a 1.5 mV offset
+XMNTB   TB    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=4      l=0.5  nf=2  ad=0.58     as=1.16     pd=4.58     ps=9.16      $ 20 uA tail (two units of XMNB), 14 uA at ss -40 C with IB 7.1 uA
+XMNB1   BM    VBR   TB    VSS  sky130_fd_pr__nfet_01v8_lvt w=8      l=1    nf=2  ad=1.16     as=2.32     pd=8.58     ps=17.16     $ lvt for tail headroom, TB 0.20 V at ss -40 C, 0.25 V at ff 85 C
 XMNB2   VBC   VBC   TB    VSS  sky130_fd_pr__nfet_01v8_lvt w=8      l=1    nf=2  ad=1.16     as=2.32     pd=8.58     ps=17.16     $ matches XMNB1
-XMPB1   BM    BM    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10     l=1    nf=2  ad=1.45     as=2.9      pd=10.58    ps=21.16     $ 10 uA like XMPBT
+XMPB1   BM    BM    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10     l=1    nf=2  ad=1.45     as=2.9      pd=10.58    ps=21.16     $ 10 uA like XMPBT, BM 0.39 V at ss -40 C, 0.90 V at ff 85 C
 XMPB2   VBC   BM    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10     l=1    nf=2  ad=1.45     as=2.9      pd=10.58    ps=21.16     $ matches XMPB1
-XCBC    VBC   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                                         $ 0.5 pF, holds VBC through a refresh and sets the buffer phase margin
+XCBC    VBC   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                                         $ 0.5 pF, takes the refresh charge and sets the buffer dominant pole
 
 * ------------------------------------------------------------------
 * Power-down

@@ -41,10 +41,13 @@ def test_settled_before_ramp_end_is_zero():
     assert start_time(TIME, {"IB1": current, "IB2": current}) == 0.0
 
 
-def test_stuck_bias_raises():
+@pytest.mark.parametrize("order", [0, 1])
+def test_stuck_bias_takes_the_whole_window(order):
+    # A bias that never starts must fail the 1 us row, whichever current it is
     stuck = np.full(TIME.size, 2e-9)
-    with pytest.raises(ValueError):
-        start_time(TIME, {"IB1": exponential(10e-6, 0.0, 0.1e-6), "IB2": stuck})
+    running = exponential(10e-6, 0.0, 0.1e-6)
+    currents = {"IB1": stuck, "IB2": running} if order else {"IB1": running, "IB2": stuck}
+    assert start_time(TIME, currents) == pytest.approx(TIME[-1] - RAMP_END)
 
 
 def test_short_run_raises():

@@ -95,6 +95,17 @@ xlq   q1  0 0 vddd vddd q1l  sky130_fd_sc_hd__inv_1
 xlqb  q1b 0 0 vddd vddd q1bl sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------
+* Flash latches on I2, taps and STB, as in the modulator core
+* ------------------------------------------------------------------
+xq21  vddd 0 stb i2p i2n tap8  tap20 t1 t1b latch
+xq22  vddd 0 stb i2p i2n tap10 tap18 t2 t2b latch
+xq23  vddd 0 stb i2p i2n tap12 tap16 t3 t3b latch
+xq24  vddd 0 stb i2p i2n tap14 tap14 t4 t4b latch
+xq25  vddd 0 stb i2p i2n tap16 tap12 t5 t5b latch
+xq26  vddd 0 stb i2p i2n tap18 tap10 t6 t6b latch
+xq27  vddd 0 stb i2p i2n tap20 tap8  t7 t7b latch
+
+* ------------------------------------------------------------------
 * Wiring estimates, as in the modulator core
 * ------------------------------------------------------------------
 cwi1p i1p 0 20f
@@ -106,8 +117,6 @@ cwp1  p1  0 40f
 cwp2  p2  0 40f
 cwp1d p1d 0 40f
 cwp2d p2d 0 40f
-* strobe gates of the seven flash latches, about 5 fF each
-cfstb stb 0 35f
 
 .control
 set num_threads=1

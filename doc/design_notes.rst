@@ -23,8 +23,9 @@ VBC was taken from a scaled copy of one top device, but the top current is
 the sink current less half the tail, which that copy does not track. The
 first cut settled 70 to 117 mV above VCM. VBC now comes from a 1/28 replica
 of a whole output branch with its drain tied back to its CMC sink. The
-common mode is within 1 mV at tt. At ss and ff it is still 36 to 51 mV low
-and 24 to 27 mV high, which is listed in signoff/pending.
+common mode is within 1 mV at tt. At ss and ff the wake bench still finds
+it about 16 mV low and 18 mV high, of which the VBC buffer's own offset is
+6 mV and 1 mV. No row covers it, and the cause of the rest is not found.
 
 3 Delay cell without a valid ss model
 =====================================
@@ -63,3 +64,49 @@ decision within a few mV of a threshold there is as good as noise.
 
 The first start-up pull-up was stronger than the device that turns it off,
 so the start-up oscillated at -40 C. XMS2 was widened to W 4 um, L 0.5 um.
+
+8 Wake-up over 1 us at ss
+========================
+
+The wake bench gave 1.0085 us at ss. VBC was the drain of the 1/28 replica,
+which charged from 0 V with 2 to 3 uA, so it was still 0.26 V short when RST
+fell. CMC was tied to that low VBC during RST, the sinks were starved and
+the OTA pulled the outputs up to 1.18 V through the RST switches. VBC also
+drooped by 0.3 V on every refresh. VBC is now a unity-gain buffer of the
+replica node with 0.5 pF on its output, and the wake bench gives 0.74 us at
+ss.
+
+9 First integrator not settled at ss
+====================================
+
+At ss -40 C and ss 27 C the step was still moving at the end of P2, and tt
+-40 C took 25.8 ns. The PMOS top sources gave less current than half the
+tail (111 against 124 uA at tt). When the bottom-plate kick steered the
+whole tail into one folding node, the booster drove its cascode gate to
+VSS, the cascode cut off, and the 10 uA booster load needed about 18 ns to
+bring the gate back while the output overshot by 0.6 to 0.9 V. The top
+sources now carry 1.16 to 1.3 times the tail half at every corner, with
+the sinks and cascodes scaled to match, and the worst settling time is
+21.2 ns (ss 85 C).
+
+10 Flash thresholds pulled in by kickback
+=========================================
+
+The first whole-modulator dc run found flash codes wrong by up to 120 mV,
+with the outer latches worst. When STB rose, the input devices took their
+channel charge from their gates. I2, on about 0.5 pF, fell by 60 mV, while
+each tap, with little capacitance behind up to 3.6 kohm, fell by 250 mV,
+so the reference pair saw a lower common mode than the signal pair. The
+latch now has a dummy device on each input whose source and drain are on
+STB, which gives back that charge on the strobe edge, and a wider tail
+switch so that both happen within the edge. In a flash bench with the real
+string the thresholds are within 10 mV of ideal at tt, ss and ff, and the
+stage-1 offset sigma is 7.47 mV.
+
+11 Planted start-up fault read as a crash
+=========================================
+
+With the start-up disconnected, the start bench's post script raised an
+error, and signoff does not count a crash as a caught fault. A current that
+never starts is now given the whole window after the ramp as its start-up
+time, a lower bound that fails the 1 us row.

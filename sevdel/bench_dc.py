@@ -58,7 +58,7 @@ def main():
                              vdd, os.environ["PDK_ROOT"])
     path = folder / "dc.sp"
     path.write_text(text)
-    deck.run_ngspice(path, folder / "dc.log", timeout=int(os.environ.get("SEVDEL_DC_SECONDS", 7200)))
+    deck.run_ngspice(path, folder / "dc.log", timeout=7200)
 
     error, check, decoded, vin = measure(folder / "dc.dat", vdd)
     print(f"decoded {decoded * 1e3:.2f} mV against {vin * 1e3:.2f} mV; stage-2 worst residual "

@@ -104,7 +104,8 @@ charge.
 
 The characteristics are listed in the README's results table, each with the
 run that made it and whether it comes from the schematic or the model. The
-curves below come from the same runs.
+curves below come from the same run (commit 901539f): the sine bench at tt
+and the wake bench at ss, drawn by sevdel/plots.py.
 
 .. image:: sine_spectrum.png
 .. image:: wake.png
@@ -125,7 +126,7 @@ The leaf blocks are listed below.
      - constant-gm core on res_high_po, start-up, power-down, VCMI buffer
    * - ota
      - spice/ota.spice
-     - folded cascode, lvt PMOS input pair, boosted NMOS cascodes, VBC replica and buffer
+     - folded cascode, lvt PMOS input pair, boosted NMOS cascodes, VBC replica and buffer (634 uA with its CMFB at tt)
    * - cmfb
      - spice/cmfb.spice
      - switched-capacitor CMFB with its wake precharge

@@ -114,12 +114,14 @@ The cases of the second review are listed below, with what was found.
      - high
      - The dc bench checks every cycle's I2 step against
        I2[n+1] = I2[n] + a I1[n] - b y1[n] - c y2[n] and every flash code
-       against I2 (sevdel/bench_dc.py). A first tt run found flash codes
-       about 50 mV from their thresholds when the I2 common mode sat
-       60 mV low, so flash codes within half an LSB are not judged.
+       against I2 (sevdel/bench_dc.py). Flash codes within half an LSB of
+       a threshold are not judged. The first run of this check found the
+       flash thresholds pulled in by up to 150 mV by kickback, which the
+       latch's dummy devices now cancel (doc/design_notes.rst).
      - project row stage2 (dc.stage2_errors = 0) at every corner;
        tests/test_modulator_posts.py plants a stuck T4 and expects the
-       check to fail.
+       check to fail. The row is not met yet (11 to 40 of 256 cycles) and
+       stands in signoff/pending.
    * - C2
      - OTA gain and phase margin are judged on the schematic only, while
        the drawn core is signed off on its settling row.

@@ -41,9 +41,20 @@ clock edges set the step.
 2 Consequences
 ==============
 
-A 512-cycle sine record would take about 47 CPU-minutes at ss and 34 at tt,
+A 512-cycle sine record would take about 47 CPU-minutes at ss and 34 at tt
+before the latch's kickback dummies were added, which made runs slower,
 above the 45 CPU-minute bound of the plan at ss, so the sine record is 256
 cycles (272 cycles simulated with the wake-up, about 18 minutes at tt). The
 dc bench simulates 273 cycles at every corner, about 25 minutes at ss.
 Each bench's minutes in signoff/sevdel.toml is twice its measured need
 rounded up: 60 for sine and 90 for dc, since the ss dc run is the longest.
+
+3 Full sign-off runs
+====================
+
+A whole `signoff run signoff/sevdel.toml` on an earlier state of the blocks
+took 35.7 minutes of wall time and 140 CPU-minutes on 8 cores. The dc and
+sine runs were the longest, at about 30 minutes each with the other benches
+beside them, so they set minutes to 70. The run that the README quotes
+(commit 901539f, through .ci/run) took 30.1 minutes of wall time and 151
+CPU-minutes, with the dc and sine runs started last and finished last.

@@ -4,6 +4,8 @@
 # ------------------------------------------------------------------
 """Writes doc/sine_spectrum.png and doc/wake.png from signoff run folders.
 
+The committed pictures are generated files: rerun this after a sign-off run.
+
     python3 -m sevdel.plots SINE_RUN_FOLDER WAKE_RUN_FOLDER
 """
 import sys
@@ -35,7 +37,8 @@ def spectrum(folder, out):
     axes.set_xscale("log")
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Power (dB re tone)")
-    axes.set_title(f"Output spectrum, -6 dBFS, {x.size} cycles, tt (transistors)", fontsize=9)
+    axes.set_title(f"Output spectrum, -6 dBFS, {x.size} cycles, {Path(folder).name} "
+                   "(transistors)", fontsize=9)
     axes.grid(True, which="both", lw=0.3)
     figure.tight_layout()
     figure.savefig(out)
@@ -55,7 +58,7 @@ def wake(folder, out):
     bottom.set_ylabel("V")
     bottom.set_xlabel("Time (us)")
     bottom.legend(fontsize=8)
-    top.set_title("Wake-up from power-down, transistors", fontsize=9)
+    top.set_title(f"Wake-up from power-down, {Path(folder).name} (transistors)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 

@@ -30,7 +30,38 @@ one order and needs no calibration.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/sevdel.toml`, run by
+.ci/run in a fresh clone of commit 901539f (30 minutes on 8 cores, last line
+SIGNOFF OPEN). Every figure is from ngspice on
+the schematic transistors (no layout is drawn yet) and is the worst over the
+corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C) and the
+temperatures that the row names. The model rows are not built yet.
+
+| Row | Limit | Result | Worst at | Source |
+| --- | --- | --- | --- | --- |
+| SNDR at -6 dBFS, 4096 cycles | >= 56 dB | not built | | model |
+| Sine SNDR, 256 cycles, whole modulator | >= 50 dB | 51.09 dB | tt | schematic |
+| Decoded mean of a 256-cycle DC input | <= 1% FS | 0.084% FS | ff | schematic |
+| Stage-2 equation and flash check, every cycle | 0 cycles | 40 of 256 cycles (open) | ss | schematic |
+| First-integrator settling to 0.5% of 0.5 V | <= 25 ns | 21.29 ns | ss 85 C | schematic |
+| Strobe after P2D | >= 0.2 ns | 1.06 ns | ff -40 C | schematic |
+| OTA DC gain | >= 60 dB | 66.87 dB | ss 85 C | schematic |
+| OTA gain at 0.9 +/- 0.25 V | >= 60 dB | 63.13 dB | ss 85 C | schematic |
+| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 73.39 deg | tt -40 C | schematic |
+| OTA common-mode loop phase margin | >= 45 deg | 75.88 deg | ff -40 C | schematic |
+| Wake-up from EN | <= 1 us | 0.739 us | ss | schematic |
+| Wake-up, stretch | <= 0.5 us | 0.739 us (missed) | ss | schematic |
+| Latch offset sigma, 30 samples | <= 15 mV | 7.47 mV | tt | schematic |
+| Supply power while converting | <= 5 mW | 2.82 mW | tt | schematic |
+| Power-down current, clock running | <= 5 uA | 2.06 uA | ff 85 C | schematic |
+| Bias start-up after a supply ramp | <= 1 us | 0.008 us | ss -40 C | schematic |
+| Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic |
+| Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic |
+| Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic |
+
+The ss and ff power is 1.70 and 4.34 mW (the specification sets power at tt
+only). What is not met or not built is listed in signoff/pending with its
+reason, so the last line of the run is SIGNOFF OPEN, which is not a sign-off.
 
 ## Sign-off
 
@@ -41,23 +72,24 @@ line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, with its reason, and is not signed off.
 
 Kind models does not check that the corners are there, that the blocks are
-transistors, or that a figure comes from a simulation. These hold by
-construction here: every bench deck instantiates the leaf cells of
-spice/ by name and signoff supplies the corner's models; the dc command bench
-builds its deck from $SIGNOFF_HEADER and $SIGNOFF_NETLIST (signoff fails a
-command that never reads its netlist); and every figure is printed by a
-post script from the run's own wrdata file, which raises on a missing or
-garbled file.
+transistors, or that a figure comes from a simulation, so these hold by
+construction. The corners come only from the locked limits, and no deck sets
+its own models or temperature. Every deck instantiates the leaf cells of
+spice/ by name, and the dc command bench builds its deck from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, which signoff checks that it reads.
+Every transistor figure is printed by a script from the run's own data file,
+and the script fails on a missing or garbled file.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. The first runs the whole
-modulator on transistors (the sine bench, at CORNER=tt unless given), the
-second installs what the project uses, runs its tests and signs off (it is
-what CI runs):
+Two commands do all the set-up on a fresh machine that has ngspice, Icarus
+Verilog, the PDK and signoff. The first runs the whole modulator on
+transistors (the sine bench, at CORNER=tt unless given). The second installs
+the Python packages, runs the tests and signs off; .ci/run installs any
+missing system package and then calls it.
 
     make bench CORNER=ss
-    bash .ci/run
+    make check
 
 Other targets are listed below.
 

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from sevdel.cancel_run import _call
+from sevdel.cancel_run import icarus
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "cancel.sv", ROOT / "benches" / "cancel_reset_tb.sv"]
@@ -14,13 +14,7 @@ SOURCES = [ROOT / "rtl" / "cancel.sv", ROOT / "benches" / "cancel_reset_tb.sv"]
 
 def unknown_bits(workdir, timeout=120):
     """Unknown output bits counted by the reset bench; raises if it does not finish cleanly."""
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    image = workdir / "cancel_reset.vvp"
-    image.unlink(missing_ok=True)
-    _call(["iverilog", "-g2012", "-Wall", "-o", str(image)] + [str(path) for path in SOURCES],
-          workdir, "iverilog", timeout)
-    output = _call(["vvp", "-n", str(image)], workdir, "vvp", timeout)
+    output = icarus(SOURCES, workdir, "cancel_reset.vvp", timeout=timeout)
     found = re.findall(r"(?m)^unknown_bits = (\d+)$", output)
     if len(found) != 1 or "FATAL" in output.upper():
         raise RuntimeError(f"reset bench did not finish with one count:\n{output[-2000:]}")

@@ -48,23 +48,30 @@ def _call(command, workdir, what, timeout):
     return output
 
 
+def icarus(sources, workdir, image_name, plusargs=(), timeout=300):
+    """Compile the sources with iverilog and run them in vvp; returns vvp's output."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    image = workdir / image_name
+    image.unlink(missing_ok=True)
+    _call(["iverilog", "-g2012", "-Wall", "-o", str(image)] + [str(path) for path in sources],
+          workdir, "iverilog", timeout)
+    return _call(["vvp", "-n", str(image), *plusargs], workdir, "vvp", timeout)
+
+
 def run(y1, t, workdir, timeout=300, sources=None):
     """Words from cancel.sv for per-cycle y1 and T1..T7, first word at n = 1."""
     sources = SOURCES if sources is None else [Path(path) for path in sources]
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     bits_path = workdir / "cancel_bits.txt"
     words_path = workdir / "cancel_words.txt"
-    image = workdir / "cancel_replay.vvp"
-    for stale in (words_path, image):
-        stale.unlink(missing_ok=True)
+    words_path.unlink(missing_ok=True)
     write_bits(bits_path, y1, t)
     cycles = len(np.asarray(y1))
 
-    _call(["iverilog", "-g2012", "-Wall", "-o", str(image)] + [str(path) for path in sources],
-          workdir, "iverilog", timeout)
-    output = _call(["vvp", "-n", str(image), f"+bits={bits_path}", f"+words={words_path}"],
-                   workdir, "vvp", timeout)
+    output = icarus(sources, workdir, "cancel_replay.vvp",
+                    [f"+bits={bits_path}", f"+words={words_path}"], timeout)
     if f"cycles = {cycles} unknown = 0" not in output:
         raise RuntimeError(f"replay bench did not report {cycles} clean cycles:\n{output[-2000:]}")
     return read_words(words_path, cycles - 1)

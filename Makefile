@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/sevdel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps tables bench dc wake settle ota latch start sndr layout rtl test signoff check clean
+.PHONY: deps tables bench dc wake settle settle2 dac3 ota latch start sndr layout rtl test signoff check clean
 
 # ---------------------------------------------------------------- set-up
 deps:
@@ -17,17 +17,23 @@ deps:
 
 # ---------------------------------------------------------------- tables
 tables: deps
+	rm -rf build/tables
 	$(PYTHON) -m sevdel.tables --out build/tables
 
 # ---------------------------------------------------------------- transistor benches
 bench: deps
 	signoff sim $(CONFIG) sine --corner $(CORNER)
 
-dc wake settle ota latch start: deps
+dc wake settle settle2 dac3 ota latch start: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# ---------------------------------------------------------------- layout
+# The leaf GDS of the core go to build/layout, which signoff/core.toml reads.
+layout: deps
+	$(PYTHON) -m layout.core --plot build/layout/core_layout.png
+
 # ---------------------------------------------------------------- not built yet
-sndr layout:
+sndr:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 # ---------------------------------------------------------------- logic
@@ -39,11 +45,24 @@ rtl:
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "== signoff/pending"; cat signoff/pending
+# The configurations run side by side, each in its own build/signoff folder,
+# so the short runs of one fill the cores that the long runs of the other
+# leave free. Each log is printed whole when both have ended.
+signoff: deps layout
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	    rc=$$(cat build/logs/$$name.rc 2>/dev/null || echo missing); \
+	    [ "$$rc" = 0 ] || { echo "signoff run $$config exited $$rc"; status=1; }; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: test signoff
+check: tables test layout signoff
 
 clean:
 	rm -rf build

@@ -48,10 +48,14 @@ xl7 t7 0 0 vddd vddd l7 sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 option klu
+* A latch decision must not depend on the integration error: at the default
+* reltol of 1e-3 some flash decisions at ss came out wrong by up to 45 mV,
+* and at 3e-4 and 1e-4 none by more than 9 mV (doc/timing.rst).
+option reltol=3e-4
 set wr_singlescale
 set wr_vecnames
-save v(y1) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(inp) v(inn) v(xdut.xmod.tap0) v(xdut.xmod.tap28) v(xdut.xmod.i1p) v(xdut.xmod.i1n) v(xdut.xmod.i2p) v(xdut.xmod.i2n)
+save v(y1) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(inp) v(inn) v(xdut.xmod.tap0) v(xdut.xmod.tap28) v(xdut.xmod.i1p) v(xdut.xmod.i1n) v(xdut.xmod.i2p) v(xdut.xmod.i2n) v(xdut.xmod.tap8) v(xdut.xmod.tap20) v(xdut.xmod.stb) v(xdut.xmod.p1d)
 tran 1n 17.2u
-wrdata dc.dat v(y1) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(inp) v(inn) v(xdut.xmod.tap0) v(xdut.xmod.tap28) v(xdut.xmod.i1p) v(xdut.xmod.i1n) v(xdut.xmod.i2p) v(xdut.xmod.i2n)
+wrdata dc.dat v(y1) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(inp) v(inn) v(xdut.xmod.tap0) v(xdut.xmod.tap28) v(xdut.xmod.i1p) v(xdut.xmod.i1n) v(xdut.xmod.i2p) v(xdut.xmod.i2n) v(xdut.xmod.tap8) v(xdut.xmod.tap20) v(xdut.xmod.stb) v(xdut.xmod.p1d)
 .endc
 .end

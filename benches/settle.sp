@@ -124,7 +124,7 @@ option klu
 set wr_singlescale
 set wr_vecnames
 save v(i1p) v(i1n) v(p1d) v(p2) v(p2d) v(stb) v(rst) v(inp) v(inn) v(tap28) v(tap0) v(d1p) v(d1n) v(vddd)
-tran 0.5n 2.02u
+tran 0.5n 1.1u
 wrdata settle_wave.txt v(i1p) v(i1n) v(p1d) v(p2) v(p2d) v(stb) v(rst) v(inp) v(inn) v(tap28) v(tap0) v(d1p) v(d1n) v(vddd)
 .endc
 .end

@@ -54,6 +54,10 @@ xl7 t7 0 0 vddd vddd l7 sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 option klu
+* A latch decision must not depend on the integration error: at the default
+* reltol of 1e-3 some flash decisions at ss came out wrong by up to 45 mV,
+* and at 3e-4 and 1e-4 none by more than 9 mV (doc/timing.rst).
+option reltol=3e-4
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(y1) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(inp) v(inn)

@@ -62,10 +62,19 @@ The top-level pins of spice/sevdel.spice are listed below.
 
 Cycle n starts when P2 falls. STB rises after P2D and one delay cell have
 fallen, and every latch decides on the integrator outputs left by the
-previous P2. In P1 stage 1 samples the input on Cs1 and stage 2 samples I1
-on Ca. In P2 Cs1 and Cb take TAP28 or TAP0 by y1, and Cc takes the tap pair
-that the flash code selects. Summing nodes sit at VCMI (about 0.4 V) and
-open before the input-side switches.
+previous P2. Each latch drives its own strobe, so the edge is under 0.3 ns
+at every corner. P1 rises only after four more delay cells, about 2.5 ns
+after the strobe at ss, when every latch has decided. In P1 stage 1 samples
+the input on Cs1 and stage 2 samples I1 on Ca. In P2 Cs1 and Cb take TAP28
+or TAP0 by y1, and Cc takes the tap pair of the 3-bit level. Summing nodes
+sit at VCMI (about 0.4 V) and open before the input-side switches.
+
+The 3-bit level is the number k of ones in T, counted by four full adders
+in dac3, so a bubble in T gives the level that the logic counts. The dac3
+selects are enabled while P1D or P2D is high and are off from the fall of
+P2D to the rise of P1D, so no tap is switched while the flash decides.
+D2P and D2N settle in P1D and Cc takes them in P2D. Every tap that a latch
+or the 3-bit DAC uses carries 1 pF of MIM decoupling.
 
 The coefficients and capacitors are given below, one side of each
 differential pair.
@@ -145,3 +154,44 @@ The leaf blocks are listed below.
    * - clkgen
      - spice/clkgen.spice
      - enable synchronizer, non-overlapping phases, strobe, wake count
+
+6 Core layout
+=============
+
+The first-integrator core (ota, cmfb and int1_sc) is drawn by
+layout/core.py (`make layout`) with gdstk, from the kit's own device
+generators run in Magic. Each cell is a leaf with its own GDS in
+build/layout, and signoff/core.toml checks it with the kit's KLayout and
+Magic rules, matches it against its schematic and simulates its extracted
+netlist. The plot below is written by the same script (placed core,
+175.5 x 292.6 um) and copied from build/layout/core_layout.png.
+
+.. image:: core_layout.png
+
+The matching measures of each cell are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Floorplan and matching
+   * - int1_sc
+     - 175.5 x 104.2 um
+     - Cs1 and Cf1 of both sides in one 6 x 2 common-centroid array of
+       0.5 pF units inside a full ring of 18 dummy units tied to VSS. The
+       P and N halves are mirrored about the array's axis, with the
+       bottom-plate lines between the two top-plate lines of each channel.
+       The switches sit in one mirrored row below the array.
+   * - ota
+     - 72.5 x 178.5 um
+     - Input pair in two mirrored common-centroid islands with dummy
+       islands at both ends. Folding sinks, CMC sinks, boosters and top
+       sources interdigitated ABBA with two dummy fingers at each end.
+       The replica and the VBC buffer have rows of their own, and the
+       0.5 pF hold capacitor sits beside the bias row.
+   * - cmfb
+     - 27.2 x 33.7 um
+     - Main and refresh capacitor pairs side by side with mirrored
+       wiring, one NMOS and one PMOS switch row, each in one guard ring,
+       and the P half the mirror of the N half.

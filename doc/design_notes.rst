@@ -110,3 +110,71 @@ With the start-up disconnected, the start bench's post script raised an
 error, and signoff does not count a crash as a caught fault. A current that
 never starts is now given the whole window after the ramp as its start-up
 time, a lower bound that fails the 1 us row.
+
+12 Decoder selects shorted to the adder sums
+============================================
+
+The first ones counter in dac3 named its full-adder sums s1 and s2, the
+names of two decoder selects, so each pair of outputs fought on one net
+and the counter read 0.2 V for a one. The new dac3 bench found 104 of 128
+codes wrong at tt. The adder nets are now sum1, sum2, carry1 to carry3.
+
+13 DAC bench sampled after the enable fell
+==========================================
+
+The dac3 bench first sampled D2P 44 ns into each code, while its P1D pulse
+ended at 40 ns plus a buffer delay. At ss the switches had opened and
+their charge had moved the floating D2P by 6.6 mV, so 16 codes failed the
+5 mV check. P1D now lasts from 12 to 44 ns of each code and the sample is
+taken at 42 ns.
+
+14 Stage-2 DAC coefficient short at ss
+======================================
+
+The settle2 bench gave c = 0.495 at ss (1.0% short) with I2 still
+creeping at the end of P2, and 0.4983 when the lvt gates in series with Cc
+were made four times wider. Doubling OTA2's bias gave only 0.496 and a
+three times stronger booster changed nothing. The Cc and Ca gates in
+int2_sc and the tap switches of dac3 now have the stage-1 size, and c is
+within 0.35% at ss (settle2 bench at -40, 27 and 85 C).
+
+15 Flash decisions that depended on the tolerance
+=================================================
+
+With the sharp per-latch strobe and the tap decoupling, a 64-cycle dc run
+at ss still had 9 cycles that failed the stage-2 check at reltol 1e-3,
+with flash decisions up to 147 mV wrong and 8 bubbles. The same circuit
+at 3e-4 and 1e-4 made no stage-2 error and no wrong decision beyond
+10 mV, so the errors were the integration's. The whole-modulator decks
+and the flash bench run at 3e-4 (doc/timing.rst).
+
+16 Latch input resistors
+========================
+
+A 19 kohm res_high_po resistor in front of each of the four latch gates
+was tried, so that the strobe kickback would land alike on the signal and
+reference pairs whatever the source behind them. At tt the worst wrong
+decision fell from 23 to 4 mV, but at ss the kick stayed on the small gate
+nodes and brought the inputs close to threshold, and 25 of 64 cycles
+failed (5 kohm: 3 of 24). The resistors were removed.
+
+17 String INL under mismatch
+============================
+
+With 1.41 um segments, 4 of 5 mismatch samples of the string bench gave a
+tap INL over 0.3% of the span (0.66% at worst), because the kit gives the
+resistor head 6.3%/sqrt(w) of mismatch and the head was 220 of each
+508 ohm. The segments are now 5.64 x 7.55 um (head 74 ohm), and the
+worst of five samples is 0.10% at ss.
+
+18 Replica error from the kit's finger-count corner shift
+=========================================================
+
+At ss the kit's model gives a single finger of nfet_01v8 (W 1.75, L 0.5)
+5.1% less current than one finger of a 28-finger device at the same bias,
+and 2.3% less for the lvt tail finger. At tt the two agree. The 1/28
+replica is built of single fingers, so on the schematic it set VBR
+18.6 mV above the CMC that the main branches need, and the common mode
+ended 13 mV low at ss and 14 mV high at ff. The extraction of the drawn
+OTA gives every finger as its own device, and on it the error is 1.4,
+5.6 and 2.0 mV at tt, ss and ff, most of it the VBC buffer's own offset.

@@ -126,10 +126,12 @@ The cases of the second review are listed below, with what was found.
      - OTA gain and phase margin are judged on the schematic only, while
        the drawn core is signed off on its settling row.
      - medium
-     - Not built yet. The ota bench will run on the extracted core in the
-       analog configuration with ota_gain, ota_pm and ota_cm_pm beside
-       settle.
-     - signoff/pending (core-layout).
+     - The core (ota, cmfb, int1_sc) is drawn by layout/core.py. The
+       analog configuration signoff/core.toml runs the ota and settle
+       benches on its extracted netlists, and signoff/sevdel.toml
+       simulates the same extracted cells in every bench.
+     - rows settle, ota_gain, ota_pm and ota_cm_pm of signoff/core.toml at
+       nine points; the planted layout fault cf1_unit_swapped.
    * - C3
      - The wake precharge shorted Cf and left the PMOS pair at 0.9 V
        input common mode, so the CMFB did not start from a working OTA.
@@ -138,3 +140,125 @@ The cases of the second review are listed below, with what was found.
        VCM, so each Cf holds VCM - VCMI (spice/int1_sc.spice,
        spice/int2_sc.spice).
      - wake bench (row wake) at every corner.
+
+4 Review of the first transistor cut
+====================================
+
+The first transistor cut was reviewed on its dc runs, with two 80-cycle
+runs at ss beside them. The findings, their fixes and the runs that cover
+them are listed below. Where a figure is given, the run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - dac3 selected level j for T(j) high and T(j+1) low, while the
+       logic counts the ones of T. A bubble selected two taps at once,
+       and every I2 step off the equation by more than 25 mV fell on such
+       a cycle.
+     - high
+     - dac3 counts the ones of T with four full adders of the kit and
+       decodes the count, so every code, bubbles included, gets the level
+       of its count and never two taps (spice/dac3.spice).
+     - dac3 bench: all 128 codes against TAP(4k) and TAP(28-4k), row
+       dac3_codes = 0 at every corner (tests/test_post_dac3.py plants a
+       highest-one decoder and a one-LSB slip).
+   * - D2
+     - The strobe edge took about 3 ns at ss on one buf_4, P1D rose inside
+       it, and the tap and I2 common modes swung by up to 160 mV while the
+       flash decided.
+     - high
+     - Each latch drives its own strobe from a buf_4 (edge under 0.3 ns).
+       P1 waits two more delay cells, so P1D rises about 2.5 ns after the
+       strobe at ss. The dac3 selects are off from the fall of P2D to the
+       rise of P1D. Every flash and DAC tap carries 1 pF of MIM
+       decoupling (spice/latch.spice, spice/clkgen.spice, spice/dac3.spice,
+       spice/string.spice).
+     - dc bench prints the I2-to-tap common-mode gap at the strobe
+       (cm_gap_mv, row cm_gap) and its largest value in the window
+       (cm_gap_window_mv); rows stage2 and stage2_mismatch.
+   * - D3
+     - At reltol 1e-3 the flash made misses that went away at 1e-4.
+     - high
+     - 24-cycle runs of the dc deck at ss (latch without input
+       resistors): 9 wrong decisions, the worst 44.5 mV off its threshold
+       and one bubble at 1e-3; 3 and at most 8.4 mV at 3e-4; 2 and at most
+       9.7 mV at 1e-4. The whole-modulator decks run at 3e-4, the loosest
+       setting at which the misses stop changing.
+     - doc/timing.rst.
+   * - D4
+     - A fit of the I2 steps gave c = 0.484 to 0.490 at ss.
+     - medium
+     - The settle2 bench found c 1.0% short at ss with the flash as load.
+       The lvt gates in series with Cc (W 1 and 2 um in dac3 and int2_sc)
+       sit near threshold at mid-rail at 1.62 V and -40 C. They and the Ca
+       gates now have the stage-1 size (W 4 and 8 um).
+     - settle2 bench, row settle2_c (at most 0.5%) at nine points.
+   * - D5
+     - The integrator common mode ended 13 mV low at ss and 14 mV high at
+       ff, and the wake at ss was slow.
+     - medium
+     - Two causes were found. The kit's ss and ff models give a single
+       finger a different current from a finger of a 28-finger device
+       (5.1% less for the fixed sinks at ss), so the 1/28 replica set VBR
+       18.6 mV high at ss on the schematic. The drawn OTA is extracted
+       finger by finger, and on it the OTA needs a CMC within 1.4, 5.6
+       and 2.0 mV of VBC at tt, ss and ff (DC sweeps of the extracted
+       netlist, against 1.4, 12.8 and 13.6 mV on the schematic). The rest
+       is the VBC buffer's systematic offset, because its pair works at
+       drain voltages 0.39 V apart at ss. The buffer is not changed yet.
+     - dc bench, row cm_gap; wake bench, rows wake and wake_fast.
+
+5 Review of the revised plan
+============================
+
+The cases raised on the revised plan are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - dac3 gated by the P1D level alone would leave Cc without its level
+       in P2D.
+     - high
+     - The selects are enabled by P1D or P2D (an or2 in dac3).
+     - dac3 bench; row settle2_c, where Cc takes its level in P2D.
+   * - R9
+     - A trustworthy tolerance makes the ss dc run too long for CI.
+     - high
+     - reltol 3e-4 (D3). The dc and sine runs start first, because the
+       locked file lists their rows first. Run times are in
+       doc/timing.rst.
+     - the time of the .ci/run recorded in doc/timing.rst.
+   * - R10
+     - The I2-to-tap common-mode gap moves the outer thresholds by 0.6 to
+       0.8 mV a mV.
+     - medium
+     - Row cm_gap holds the static gap at the strobe at 5 mV. The dynamic
+       gap is printed as cm_gap_window_mv.
+     - dc bench at every corner.
+   * - R11
+     - Stage-1 leakage at ss above its 0.5% budget line.
+     - medium
+     - As D4.
+     - row settle2_c.
+   * - R12
+     - A zero-miss stage2 row with a 15 mV rms flash would fail half the
+       time.
+     - not adopted
+     - Transient runs carry no device noise and the mismatch runs use
+       fixed seeds, so the row stays. The dc bench prints the worst and
+       rms distance of wrong decisions (flash_worst_mv, flash_rms_mv).
+     - dc bench.

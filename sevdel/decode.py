@@ -73,6 +73,26 @@ def _thresholds(vref):
     return (np.arange(1, LEVELS + 1) - 4) / LEVELS * vref
 
 
+TIE = 1e-6
+
+
+def decision_errors(i2, t, vref=0.5):
+    """Distance from its threshold of every flash decision that disagrees with I2, in volts.
+
+    An input within TIE of its threshold may go either way.
+    """
+    i2 = np.asarray(i2, dtype=float)
+    code = check_bits(t, "t", (LEVELS,))
+    if i2.ndim != 1 or i2.size != code.shape[0]:
+        raise ValueError(f"i2 has shape {i2.shape}, expected {code.shape[0]} cycles")
+    if not np.all(np.isfinite(i2)):
+        raise ValueError("i2 contains NaN or infinite values")
+    if not (np.isfinite(vref) and vref > 0):
+        raise ValueError(f"vref {vref!r} must be positive")
+    distance = i2[:, None] - _thresholds(vref)[None, :]
+    return np.abs(distance[(code != (distance > 0)) & (np.abs(distance) > TIE)])
+
+
 class Stage2Result(NamedTuple):
     mismatches: int
     worst_residual: float

@@ -3,12 +3,15 @@
 # ------------------------------------------------------------------
 import argparse
 import csv
+import itertools
 import math
+import os
 import re
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -16,9 +19,12 @@ import numpy as np
 from sevdel import settling, wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-CELL_SPICE = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-LATCH_SPICE = ROOT / "spice" / "latch.spice"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_LIB = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
+CELL_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_PREFIX = "sky130_fd_sc_hd__"
+DESIGN_SPICE = ROOT / "spice"
+LATCH_SPICE = DESIGN_SPICE / "latch.spice"
 
 # ------------------------------------------------------------------
 # Corners and devices
@@ -42,21 +48,45 @@ VGS_STEP    = 0.01
 QUANTITIES  = ("id", "gm", "gds", "cgg")
 
 # ------------------------------------------------------------------
-# Kit cells: (cell, input pin, other pins, output pin, inverting)
+# Kit cell arcs: (cell, input pin, other pins, output pin, inverting)
 # ------------------------------------------------------------------
+# Other pins are tied low (0) or high (1), or left open (None) if they are
+# a second output. Only the cells that spice/ instantiates are simulated.
 ARCS = [
-    ("inv_1",           "A",   {},                    "Y", True),
-    ("inv_2",           "A",   {},                    "Y", True),
-    ("buf_1",           "A",   {},                    "X", False),
-    ("nor2_1",          "A",   {"B": 0},              "Y", True),
-    ("nor3_1",          "A",   {"B": 0, "C": 0},      "Y", True),
-    ("nand2_1",         "A",   {"B": 1},              "Y", True),
-    ("and2b_1",         "B",   {"A_N": 0},            "X", False),
-    ("and2b_1",         "A_N", {"B": 1},              "X", True),
-    ("dlygate4sd3_1",   "A",   {},                    "X", False),
-    ("clkdlybuf4s50_1", "A",   {},                    "X", False),
+    ("inv_1",           "A",   {},                               "Y",    True),
+    ("inv_2",           "A",   {},                               "Y",    True),
+    ("inv_4",           "A",   {},                               "Y",    True),
+    ("clkinv_2",        "A",   {},                               "Y",    True),
+    ("buf_1",           "A",   {},                               "X",    False),
+    ("buf_2",           "A",   {},                               "X",    False),
+    ("buf_4",           "A",   {},                               "X",    False),
+    ("clkdlybuf4s50_1", "A",   {},                               "X",    False),
+    ("nand2_1",         "A",   {"B": 1},                         "Y",    True),
+    ("nand2_2",         "A",   {"B": 1},                         "Y",    True),
+    ("nor2_1",          "A",   {"B": 0},                         "Y",    True),
+    ("nor3_1",          "A",   {"B": 0, "C": 0},                 "Y",    True),
+    ("and2_1",          "A",   {"B": 1},                         "X",    False),
+    ("and2b_1",         "B",   {"A_N": 0},                       "X",    False),
+    ("and2b_1",         "A_N", {"B": 1},                         "X",    True),
+    ("and4_1",          "A",   {"B": 1, "C": 1, "D": 1},         "X",    False),
+    ("and4_1",          "D",   {"A": 1, "B": 1, "C": 1},         "X",    False),
+    ("or2_1",           "A",   {"B": 0},                         "X",    False),
+    ("fa_1",            "A",   {"B": 0, "CIN": 0, "COUT": None}, "SUM",  False),
+    ("fa_1",            "CIN", {"A": 0, "B": 0, "COUT": None},   "SUM",  False),
+    ("fa_1",            "A",   {"B": 1, "CIN": 0, "SUM": None},  "COUT", False),
+    ("fa_1",            "CIN", {"A": 1, "B": 0, "SUM": None},    "COUT", False),
 ]
-FLOP = "dfrtp_1"
+
+# Flops: CLK->Q, pins other than supplies and Q on the shared stimulus
+FLOPS = {
+    "dfrtp_1": {"CLK": "clk", "D": "d", "RESET_B": "rstb"},
+    "dfxtp_1": {"CLK": "clk", "D": "d"},
+}
+
+# Physical cells, which have no arc and are noted rather than simulated
+NO_ARC = ("decap_", "fill_", "tapvpwrvgnd_", "diode_", "conb_")
+
+SUPPLIES = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
 LOADS_FF = (2, 5, 10, 20, 50)
 EDGE_PS = 100
 
@@ -65,6 +95,12 @@ RAMP = EDGE_PS * 1e-12 / 0.8
 
 LATCH_INPUTS = (1e-6, 1e-5, 1e-4, 1e-3, 1e-2, 1e-1)
 LATCH_CM = 0.9
+
+# The latch benches' reltol of 1e-4 is used. From reltol 1e-3 to 1e-5 every
+# decision was right down to 1 uV and no decision time moved by 0.5 ps at any
+# corner. A vntol of 1e-10 and abstol of 1e-15 change nothing, and they
+# stopped the latch on timestep too small at tt when it had no strobe buffer.
+LATCH_OPTIONS = "reltol=1e-4"
 
 
 class TableError(RuntimeError):
@@ -199,6 +235,73 @@ def gmid_tables(corner, out_dir, workdir, devices=None, vgs_start=0.0, vgs_stop=
 
 
 # ------------------------------------------------------------------
+# Kit cells of the design
+# ------------------------------------------------------------------
+def kit_instances(text, source="netlist"):
+    """Kit cells instantiated in SPICE text, without the library prefix."""
+    statements = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = re.sub(r"(^|\s)[$;].*", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise TableError(f"{source}:{number}: continuation line with nothing to continue")
+            statements[-1][1] += " " + line[1:]
+            continue
+        statements.append([number, line])
+
+    cells = set()
+    for number, statement in statements:
+        fields = statement.split()
+        if fields[0][0] not in "xX":
+            continue
+        nodes = list(itertools.takewhile(lambda field: "=" not in field, fields[1:]))
+        if nodes and nodes[-1].lower() == "params:":
+            nodes.pop()
+        if len(nodes) < 2:
+            raise TableError(f"{source}:{number}: instance {fields[0]} has no nodes or no "
+                             f"subcircuit")
+        model = nodes[-1].lower()
+        if model.startswith(KIT_PREFIX):
+            cell = model[len(KIT_PREFIX):]
+            if not re.fullmatch(r"[a-z0-9]+(_[a-z0-9]+)*", cell):
+                raise TableError(f"{source}:{number}: {nodes[-1]!r} is not a kit cell name")
+            cells.add(cell)
+    return cells
+
+
+def design_cells(folder=DESIGN_SPICE):
+    """{cell: netlists} for every kit cell that the design's netlists instantiate."""
+    paths = sorted(Path(folder).glob("*.spice"))
+    if not paths:
+        raise TableError(f"no netlists in {folder}")
+    used = {}
+    for path in paths:
+        for cell in kit_instances(path.read_text(), path.name):
+            used.setdefault(cell, []).append(path.name)
+    return used
+
+
+def select_arcs(used, arcs=ARCS, flops=FLOPS):
+    """Arcs and flops of the used cells, and a note for each cell left out."""
+    known = {arc[0] for arc in arcs} | set(flops)
+    notes, missing = [], []
+    for cell in sorted(set(used) - known):
+        _pin_order(cell)
+        if cell.startswith(NO_ARC):
+            notes.append(f"{cell} left out, it has no input-to-output arc")
+        else:
+            missing.append(f"{cell} ({', '.join(used[cell])})")
+    if missing:
+        raise TableError(f"no arcs defined for {', '.join(missing)}")
+    for cell in sorted(known - set(used)):
+        notes.append(f"{cell} left out, no netlist in spice/ instantiates it")
+    return ([arc for arc in arcs if arc[0] in used],
+            [flop for flop in flops if flop in used], notes)
+
+
+# ------------------------------------------------------------------
 # Kit cell delay tables
 # ------------------------------------------------------------------
 def _edge_times(t, y, vdd, after, rising):
@@ -215,48 +318,60 @@ def _edge_times(t, y, vdd, after, rising):
     return middle, end - starts[-1]
 
 
-def _delay_rows(corner, workdir, arcs, loads, flop):
+def _pwl(points):
+    return "PWL(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
+
+
+def _delay_rows(corner, workdir, arcs, loads, flops):
     vdd, _ = CORNERS[corner]
-    rise_at, fall_at, stop = 1e-9, 6e-9, 12e-9
+    window, rise_at, fall_at, stop = 2.5e-9, 3e-9, 8e-9, 14e-9
 
     # Stimulus
     lines = _header("kit cell delays", corner)
     lines += ["Vdd vdd 0 {vdd}",
               "Vtie1 tie1 0 {vdd}",
-              f"Vin in 0 PWL(0 0 {rise_at} 0 {rise_at + RAMP} {{vdd}} {fall_at} {{vdd}} "
-              f"{fall_at + RAMP} 0)"]
+              "Vin in 0 " + _pwl([(0, 0), (rise_at, 0), (rise_at + RAMP, "{vdd}"),
+                                  (fall_at, "{vdd}"), (fall_at + RAMP, 0)])]
     cases, vectors = [], ["v(in)"]
     for arc_index, (cell, pin, others, output, inverting) in enumerate(arcs):
         order = _pin_order(cell)
         for load in loads:
             node = f"o{arc_index}_{load}"
-            pins = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", pin: "in", output: node}
-            pins.update({name: ("tie1" if level else "0") for name, level in others.items()})
+            pins = dict(SUPPLIES, **{pin: "in", output: node})
+            for name, level in others.items():
+                pins[name] = (f"{node}_{name.lower()}" if level is None
+                              else "tie1" if level else "0")
             if set(pins) != set(order):
                 raise TableError(f"{cell}: pins {sorted(pins)} do not match {order}")
             lines.append(f"X{node} " + " ".join(pins[name] for name in order)
-                         + f" sky130_fd_sc_hd__{cell}")
+                         + f" {KIT_PREFIX}{cell}")
             lines.append(f"C{node} {node} 0 {load}f")
             cases.append((cell, f"{pin}->{output}", load, node, inverting, "in"))
             vectors.append(f"v({node})")
 
-    # Flop: reset, D high, clock captures 1 then 0
-    if flop:
-        order = _pin_order(FLOP)
-        clock_rise_2 = 6e-9
+    # Flops: a first clock edge at 0.5 ns clears Q (dfxtp has no reset),
+    # then the edges at rise_at and fall_at capture 1 and 0.
+    if flops:
         lines += ["Vrst rstb 0 PWL(0 0 0.3n 0 0.4n {vdd})",
-                  f"Vd d 0 PWL(0 {{vdd}} 4n {{vdd}} {4e-9 + RAMP} 0)",
-                  f"Vclk clk 0 PWL(0 0 {rise_at} 0 {rise_at + RAMP} {{vdd}} 3.5n {{vdd}} "
-                  f"{3.5e-9 + RAMP} 0 {clock_rise_2} 0 {clock_rise_2 + RAMP} {{vdd}})"]
+                  "Vd d 0 " + _pwl([(0, 0), (1.5e-9, 0), (1.5e-9 + RAMP, "{vdd}"),
+                                    (6e-9, "{vdd}"), (6e-9 + RAMP, 0)]),
+                  "Vclk clk 0 " + _pwl([(0, 0), (0.5e-9, 0), (0.5e-9 + RAMP, "{vdd}"),
+                                        (1.2e-9, "{vdd}"), (1.2e-9 + RAMP, 0),
+                                        (rise_at, 0), (rise_at + RAMP, "{vdd}"),
+                                        (5.5e-9, "{vdd}"), (5.5e-9 + RAMP, 0),
+                                        (fall_at, 0), (fall_at + RAMP, "{vdd}")])]
         vectors.append("v(clk)")
+    for flop_index, flop in enumerate(flops):
+        order = _pin_order(flop)
         for load in loads:
-            node = f"q_{load}"
-            pins = {"CLK": "clk", "D": "d", "RESET_B": "rstb", "VGND": "0", "VNB": "0",
-                    "VPB": "vdd", "VPWR": "vdd", "Q": node}
+            node = f"q{flop_index}_{load}"
+            pins = dict(SUPPLIES, Q=node, **FLOPS[flop])
+            if set(pins) != set(order):
+                raise TableError(f"{flop}: pins {sorted(pins)} do not match {order}")
             lines.append(f"X{node} " + " ".join(pins[name] for name in order)
-                         + f" sky130_fd_sc_hd__{FLOP}")
+                         + f" {KIT_PREFIX}{flop}")
             lines.append(f"C{node} {node} 0 {load}f")
-            cases.append((FLOP, "CLK->Q", load, node, False, "clk"))
+            cases.append((flop, "CLK->Q", load, node, False, "clk"))
             vectors.append(f"v({node})")
 
     lines.insert(1, f".include {CELL_SPICE}")
@@ -271,11 +386,9 @@ def _delay_rows(corner, workdir, arcs, loads, flop):
     for cell, arc, load, node, inverting, source in cases:
         stimulus = data[f"v({source})"]
         output = data[f"v({node})"]
-        first_in = settling.first_crossing(t, stimulus, vdd / 2, "rise", 0.0)
-        if cell == FLOP:
-            second_in = settling.first_crossing(t, stimulus, vdd / 2, "rise", first_in)
-        else:
-            second_in = settling.first_crossing(t, stimulus, vdd / 2, "fall", first_in)
+        first_in = settling.first_crossing(t, stimulus, vdd / 2, "rise", window)
+        second_edge = "rise" if source == "clk" else "fall"
+        second_in = settling.first_crossing(t, stimulus, vdd / 2, second_edge, first_in)
         try:
             first_out, first_slew = _edge_times(t, output, vdd, first_in, not inverting)
             second_out, second_slew = _edge_times(t, output, vdd, second_in, inverting)
@@ -294,35 +407,39 @@ def _delay_rows(corner, workdir, arcs, loads, flop):
 
 
 def _rejected(workdir):
-    """Arc indices and flop whose models failed the parameter check."""
+    """Arc and flop indices whose models failed the parameter check."""
     log = workdir / "run.log"
-    names = re.findall(r"device instance m\.x([oq][0-9_]+)\.", log.read_text()) \
+    names = re.findall(r"device instance m\.x([oq])(\d+)_", log.read_text()) \
         if log.is_file() else []
-    arcs = {int(name[1:].split("_")[0]) for name in names if name.startswith("o")}
-    return arcs, any(name.startswith("q") for name in names)
+    return ({int(index) for kind, index in names if kind == "o"},
+            {int(index) for kind, index in names if kind == "q"})
 
 
-def delay_table(corner, out_dir, workdir, arcs=None, loads=LOADS_FF, flop=True):
+def delay_table(corner, out_dir, workdir, arcs=None, flops=None, loads=LOADS_FF):
     """Propagation delay and output transition against load; returns the CSV path.
 
-    A cell whose kit models fail the simulator's parameter check at this
-    corner is left out, the others are written, and the run still fails.
+    Arcs and flops default to the kit cells that spice/ instantiates. A cell
+    whose kit models fail the simulator's parameter check at this corner is
+    left out, the others are written, and the run still fails.
     """
-    arcs = list(ARCS if arcs is None else arcs)
+    if arcs is None or flops is None:
+        design_arcs, design_flops, _ = select_arcs(design_cells())
+        arcs = design_arcs if arcs is None else arcs
+        flops = design_flops if flops is None else flops
+    arcs, flops = list(arcs), list(flops)
     left_out = []
     while True:
         try:
-            rows = _delay_rows(corner, workdir, arcs, loads, flop)
+            rows = _delay_rows(corner, workdir, arcs, loads, flops)
             break
         except TableError:
-            rejected_arcs, rejected_flop = _rejected(workdir)
-            if not rejected_arcs and not rejected_flop:
+            rejected_arcs, rejected_flops = _rejected(workdir)
+            if not rejected_arcs and not rejected_flops:
                 raise
-            left_out += [arcs[index][0] for index in sorted(rejected_arcs)]
+            left_out += [arcs[index][0] for index in rejected_arcs]
+            left_out += [flops[index] for index in rejected_flops]
             arcs = [arc for index, arc in enumerate(arcs) if index not in rejected_arcs]
-            if rejected_flop:
-                left_out.append(FLOP)
-                flop = False
+            flops = [flop for index, flop in enumerate(flops) if index not in rejected_flops]
 
     path = out_dir / f"delay_{corner}.csv"
     _write_csv(path, ["cell", "arc", "load_ff", "tpd_out_rise_ps", "tpd_out_fall_ps",
@@ -337,9 +454,10 @@ def delay_table(corner, out_dir, workdir, arcs=None, loads=LOADS_FF, flop=True):
 # ------------------------------------------------------------------
 # Latch decision time
 # ------------------------------------------------------------------
-def latch_table(corner, out_dir, workdir, latch_spice=LATCH_SPICE, inputs=LATCH_INPUTS):
+def latch_table(corner, out_dir, workdir, latch_spice=LATCH_SPICE, inputs=LATCH_INPUTS,
+                options=LATCH_OPTIONS):
     """Decision time from STB rise to Q or QB at mid-supply; returns the CSV path."""
-    latch_spice = Path(latch_spice)
+    latch_spice = Path(latch_spice).resolve()
     if not latch_spice.is_file():
         raise TableError(f"latch table needs {latch_spice}, which does not exist yet")
     vdd, _ = CORNERS[corner]
@@ -349,7 +467,7 @@ def latch_table(corner, out_dir, workdir, latch_spice=LATCH_SPICE, inputs=LATCH_
     # measured edge is a real transition of the SR latch.
     lines = _header("latch decision time", corner)
     lines += [f".include {latch_spice}",
-              ".option reltol=1e-5 vntol=1e-10 abstol=1e-15",
+              f".option {options}",
               "Vdd vdd 0 {vdd}",
               f"Vref ref 0 {LATCH_CM}",
               f"Vstb stb 0 PWL(0 0 {strobe_1} 0 {strobe_1 + RAMP} {{vdd}} 3n {{vdd}} "
@@ -400,6 +518,7 @@ def latch_table(corner, out_dir, workdir, latch_spice=LATCH_SPICE, inputs=LATCH_
 # Command line
 # ------------------------------------------------------------------
 BUILDERS = {"gmid": gmid_tables, "delay": delay_table, "latch": latch_table}
+MAX_JOBS = 3
 
 
 def main(argv=None):
@@ -407,7 +526,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/tables", type=Path)
     parser.add_argument("--tables", default="gmid,delay,latch")
     parser.add_argument("--corners", default="tt,ss,ff")
-    parser.add_argument("--jobs", default=2, type=int)
+    parser.add_argument("--jobs", default=MAX_JOBS, type=int)
     arguments = parser.parse_args(argv)
 
     tables = arguments.tables.split(",")
@@ -416,32 +535,46 @@ def main(argv=None):
     unknown += [name for name in corners if name not in CORNERS]
     if unknown:
         parser.error(f"unknown table or corner: {', '.join(unknown)}")
-    if not 1 <= arguments.jobs <= 2:
-        parser.error("--jobs must be 1 or 2")
+    if not 1 <= arguments.jobs <= MAX_JOBS:
+        parser.error(f"--jobs must be 1 to {MAX_JOBS}")
+
+    # Delay cells, chosen once for every corner
+    builders = dict(BUILDERS)
+    notes, failures = [], []
+    total = len(tables) * len(corners)
+    if "delay" in tables:
+        try:
+            arcs, flops, notes = select_arcs(design_cells())
+            builders["delay"] = partial(delay_table, arcs=arcs, flops=flops)
+        except (TableError, OSError) as error:
+            failures.append(f"delay: {error}")
+            tables.remove("delay")
 
     # Every job has its own folder and one ngspice thread
     out_dir = arguments.out.resolve()
     jobs = [(table, corner) for table in tables for corner in corners]
+    built = 0
     started = time.monotonic()
 
     def build(job):
         table, corner = job
-        return BUILDERS[table](corner, out_dir, out_dir / "work" / f"{table}_{corner}")
+        return builders[table](corner, out_dir, out_dir / "work" / f"{table}_{corner}")
 
-    failures = []
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {job: pool.submit(build, job) for job in jobs}
         for job, future in futures.items():
             try:
                 result = future.result()
-            except (TableError, ValueError) as error:
+            except (TableError, ValueError, OSError) as error:
                 failures.append(f"{job[0]} {job[1]}: {error}")
                 continue
+            built += 1
             for path in result if isinstance(result, list) else [result]:
                 print(f"wrote {path}")
 
-    print(f"{len(jobs) - len(failures)} of {len(jobs)} tables in "
-          f"{time.monotonic() - started:.0f} s")
+    for note in notes:
+        print(f"NOTE: delay: {note}")
+    print(f"{built} of {total} tables in {time.monotonic() - started:.0f} s")
     for failure in failures:
         print(f"ERROR: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -32,8 +32,9 @@ xrst   w5 ens VSS VSS VDDD VDDD RST  sky130_fd_sc_hd__and2b_1
 xrstb  RST    VSS VSS VDDD VDDD RSTB sky130_fd_sc_hd__inv_2
 
 * ---------------------------------------------------------------- phase 1 branch
-* P1 may rise only after P2D and three delay cells have fallen, a gap of
-* about 1.5 ns at tt (0.9 ns at ff) in which the strobe fires.
+* P1 may rise only after P2D and five delay cells have fallen. The strobe
+* fires after the first, so every latch has decided before P1D switches
+* Ca onto I1 and enables the 3-bit DAC selects on the taps.
 xn1    ckgb fb2 VSS VSS VDDD VDDD n1 sky130_fd_sc_hd__nor2_1
 xp1    n1  VSS VSS VDDD VDDD P1   sky130_fd_sc_hd__buf_4
 xp1b   P1  VSS VSS VDDD VDDD P1B  sky130_fd_sc_hd__inv_4
@@ -53,12 +54,15 @@ xp2d   d2  VSS VSS VDDD VDDD P2D  sky130_fd_sc_hd__buf_4
 xp2db  P2D VSS VSS VDDD VDDD P2DB sky130_fd_sc_hd__inv_4
 xf2a   P2D VSS VSS VDDD VDDD f2a  sky130_fd_sc_hd__clkdlybuf4s50_1
 xf2b   f2a VSS VSS VDDD VDDD f2b  sky130_fd_sc_hd__clkdlybuf4s50_1
-xf2c   f2b VSS VSS VDDD VDDD fb2  sky130_fd_sc_hd__clkdlybuf4s50_1
+xf2c   f2b VSS VSS VDDD VDDD f2c  sky130_fd_sc_hd__clkdlybuf4s50_1
+xf2d   f2c VSS VSS VDDD VDDD f2d  sky130_fd_sc_hd__clkdlybuf4s50_1
+xf2e   f2d VSS VSS VDDD VDDD fb2  sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * ---------------------------------------------------------------- strobe
 * STB waits for P2D itself plus one delay cell, so no DAC select can move
 * while a bottom plate is still on the reference (review R5), and it fires
-* before P1, while I1 is quiet.
+* well before P1, while I1 and the taps are quiet. The latches carry their
+* own strobe drivers, so this buffer sees only their inputs.
 xsn    P2 f2a PD VSS VSS VDDD VDDD sn sky130_fd_sc_hd__nor3_1
 xstb   sn  VSS VSS VDDD VDDD STB  sky130_fd_sc_hd__buf_4
 .ends clkgen

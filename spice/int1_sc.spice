@@ -25,23 +25,25 @@ xcfn4 SN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 * ---------------------------------------------------------------- input switches, P1D
 * lvt TG: Ron under 400 ohm over 0.65-1.15 V at ss, so 1 pF tracks in 28 ns
-* to far below 0.1% with signal-dependent Ron kept off the summing node
+* to far below 0.1% with signal-dependent Ron kept off the summing node.
+* The PMOS is drawn as two fingers with the plate on the shared middle
+* diffusion, so its plate-side junction is half that of the other side.
 xmip  INP P1D  bpp VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmipp INP P1DB bpp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmipp INP P1DB bpp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=1.16 pd=17.16 ps=8.58
 xmin  INN P1D  bpn VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xminp INN P1DB bpn VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xminp INN P1DB bpn VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=1.16 pd=17.16 ps=8.58
 
 * ---------------------------------------------------------------- DAC switches, P2D
 * D1P selects TAP28 on the P plate and TAP0 on the N plate; D1N the reverse.
 * Same TG as the input, so the DAC settles as fast as the input tracks.
 xmdp1  TAP28 D1P  bpp VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdp1p TAP28 D1PB bpp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdp1p TAP28 D1PB bpp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=1.16 pd=17.16 ps=8.58
 xmdp0  TAP0  D1N  bpp VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdp0p TAP0  D1NB bpp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdp0p TAP0  D1NB bpp VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=1.16 pd=17.16 ps=8.58
 xmdn0  TAP0  D1P  bpn VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn0p TAP0  D1PB bpn VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdn0p TAP0  D1PB bpn VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=1.16 pd=17.16 ps=8.58
 xmdn1  TAP28 D1N  bpn VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn1p TAP28 D1NB bpn VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdn1p TAP28 D1NB bpn VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=1.16 pd=17.16 ps=8.58
 
 * ---------------------------------------------------------------- summing-node switches
 * NMOS at VCMI (0.4 V) with the full 1.8 V gate drive: about 150 ohm at W 4
@@ -60,14 +62,4 @@ xmropp OUTP RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58
 xmron OUTN RST  VCM VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmronp OUTN RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---------------------------------------------------------------- parasitic estimates
-* MIM bottom plates to substrate and wiring, until drawn
-cwbp bpp VSS 40f
-cwbn bpn VSS 40f
-cwtp tpp VSS 10f
-cwtn tpn VSS 10f
-cwsp SP  VSS 10f
-cwsn SN  VSS 10f
-cwop OUTP VSS 60f
-cwon OUTN VSS 60f
 .ends int1_sc

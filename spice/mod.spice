@@ -31,7 +31,7 @@ xq24  VDDD VSS stb i2p i2n tap14 tap14 T4 t4b latch
 xq25  VDDD VSS stb i2p i2n tap16 tap12 T5 t5b latch
 xq26  VDDD VSS stb i2p i2n tap18 tap10 T6 t6b latch
 xq27  VDDD VSS stb i2p i2n tap20 tap8  T7 t7b latch
-xdac3 VDDD VSS T1 T2 T3 T4 T5 T6 T7 tap0 tap4 tap8 tap12 tap16 tap20 tap24 tap28 d2p d2n dac3
+xdac3 VDDD VSS T1 T2 T3 T4 T5 T6 T7 p1d p2d tap0 tap4 tap8 tap12 tap16 tap20 tap24 tap28 d2p d2n dac3
 
 * ---------------------------------------------------------------- wiring estimates
 cwi1p i1p VSS 20f

@@ -26,8 +26,8 @@ XMPCP   VCP   VCP   NCP   VDDA sky130_fd_pr__pfet_01v8     w=8      l=0.5  nf=1 
 * Input pair and tail
 * ------------------------------------------------------------------
 XMPT    TAIL  VBP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=179.2  l=1    nf=56 ad=25.984   as=26.912   pd=195.44   ps=202.42    $ 294 uA tt, 160 uA at ss -40 C with 6.5 uA IB, so 80 uA a side of slew
-XMP1    FN    INP   TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=30     l=0.35 nf=6  ad=4.35     as=5.8      pd=31.74    ps=42.32     $ gm 1.18 mS tt, >= 0.65 mS at ss -40 C with 80 uA
-XMP2    FP    INN   TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=30     l=0.35 nf=6  ad=4.35     as=5.8      pd=31.74    ps=42.32     $ matches XMP1
+XMP1    FN    INP   TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=30     l=0.35 nf=6  ad=5.8      as=4.35     pd=42.32    ps=31.74     $ gm 1.18 mS tt, >= 0.65 mS at ss -40 C with 80 uA
+XMP2    FP    INN   TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=30     l=0.35 nf=6  ad=5.8      as=4.35     pd=42.32    ps=31.74     $ matches XMP1
 
 * ------------------------------------------------------------------
 * Folding sinks

@@ -36,7 +36,7 @@ def test_sampling_outside_run_raises():
 # ------------------------------------------------------------------
 @pytest.mark.parametrize("level", [0.37, -0.61])
 def test_dc_ideal_cascade_is_exact(tmp_path, level):
-    error, check, decoded, vin = bench_dc.measure(dc_file(tmp_path, level), VDD)
+    error, check, decoded, vin, wrong, gap, window = bench_dc.measure(dc_file(tmp_path, level), VDD)
     assert vin == pytest.approx(0.5 * level, abs=1e-9)
     assert error < 0.2
     assert check.mismatches == 0
@@ -44,14 +44,15 @@ def test_dc_ideal_cascade_is_exact(tmp_path, level):
 
 
 def test_dc_swapped_input_is_caught(tmp_path):
-    error, _, _, _ = bench_dc.measure(dc_file(tmp_path, 0.37, swap_input=True), VDD)
+    error = bench_dc.measure(dc_file(tmp_path, 0.37, swap_input=True), VDD).error
     assert error == pytest.approx(100 * 0.37, rel=0.02)
 
 
 def test_dc_stuck_flash_output_is_caught(tmp_path):
     # T4 stuck high: the mean still telescopes, the stage-2 check does not
-    error, check, _, _ = bench_dc.measure(dc_file(tmp_path, 0.37, stuck=(4, 1)), VDD)
-    assert check.mismatches > 10
+    result = bench_dc.measure(dc_file(tmp_path, 0.37, stuck=(4, 1)), VDD)
+    assert result.check.mismatches > 10
+    assert result.wrong.size > 10
 
 
 def test_dc_missing_and_garbled_files(tmp_path):
@@ -63,6 +64,36 @@ def test_dc_missing_and_garbled_files(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         bench_dc.measure(path, VDD)
+
+
+def test_dc_flash_and_common_mode_figures(tmp_path):
+    result = bench_dc.measure(dc_file(tmp_path, 0.37), VDD)
+    assert result.wrong.size == 0
+    assert np.abs(result.gap).max() == pytest.approx(0, abs=1e-9)
+    assert result.gap.size >= bench_dc.RECORD
+
+    # a kick against the static gap, then one with it: the window takes the larger
+    result = bench_dc.measure(dc_file(tmp_path, 0.37, cm_gap=0.004, cm_kick=-0.010), VDD)
+    assert result.gap == pytest.approx(np.full(result.gap.size, 0.004), abs=1e-6)
+    assert result.window.max() == pytest.approx(0.006, abs=1e-6)
+    result = bench_dc.measure(dc_file(tmp_path, 0.37, cm_gap=-0.004, cm_kick=-0.003), VDD)
+    assert result.window.max() == pytest.approx(0.007, abs=1e-6)
+
+
+def test_decision_errors_known_answer():
+    thresholds = (np.arange(1, 8) - 4) / 7 * 0.5
+    i2 = np.array([0.01, -0.02, 0.15])
+    t = (i2[:, None] > thresholds[None, :]).astype(int)
+    assert decode.decision_errors(i2, t).size == 0
+    t[0, 3] = 0
+    t[1, 3] = 1
+    assert sorted(decode.decision_errors(i2, t)) == pytest.approx([0.01, 0.02])
+    t[2, 4] = 0
+    assert decode.decision_errors(i2, t).max() == pytest.approx(0.15 - thresholds[4])
+    with pytest.raises(ValueError):
+        decode.decision_errors(i2[:2], t)
+    with pytest.raises(ValueError):
+        decode.decision_errors([0.0, np.nan, 0.0], t)
 
 
 # ------------------------------------------------------------------

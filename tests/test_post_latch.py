@@ -1,16 +1,14 @@
 # ------------------------------------------------------------------
 # test_post_latch.py  Latch bench post-processing on made-up ramps
 # ------------------------------------------------------------------
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import post_runner
 from sevdel.post_latch import read_ramp
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def write_ramp(folder, threshold, supply=1.8, rows=801):
@@ -27,13 +25,7 @@ def write_ramp(folder, threshold, supply=1.8, rows=801):
 
 
 def run_post(folder):
-    return subprocess.run(
-        [sys.executable, "-m", "sevdel.post_latch"],
-        cwd=ROOT,
-        env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
-        capture_output=True,
-        text=True,
-    )
+    return post_runner.run_post("sevdel.post_latch", folder)
 
 
 @pytest.mark.parametrize("threshold", [11.0e-3, -3.0e-3])

@@ -1,16 +1,15 @@
 # ------------------------------------------------------------------
 # test_post_settle.py  Settle bench post-processing on made-up waves
 # ------------------------------------------------------------------
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import post_runner
+from post_runner import figures
 from sevdel.post_settle import VECTORS, WAVE_FILE, measure, read_wave, strobe_gap
 
-ROOT = Path(__file__).resolve().parents[1]
 
 SUPPLY = 1.8
 PERIOD = 62.5e-9
@@ -106,22 +105,9 @@ def expected_settle(tau, window=30.9e-9):
 
 
 def run_post(folder):
-    return subprocess.run(
-        [sys.executable, "-m", "sevdel.post_settle"],
-        cwd=ROOT,
-        env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
-        capture_output=True,
-        text=True,
-    )
+    return post_runner.run_post("sevdel.post_settle", folder)
 
 
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        if " = " in line:
-            name, number = line.split(" = ")
-            values[name] = float(number)
-    return values
 
 
 # ------------------------------------------------------------------

@@ -1,16 +1,12 @@
 # ------------------------------------------------------------------
 # test_post_start.py  Start-up time on made-up bias waveforms
 # ------------------------------------------------------------------
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+import post_runner
 from sevdel.post_start import RAMP_END, start_time
 
-ROOT = Path(__file__).resolve().parents[1]
 TIME = np.linspace(0.0, 6e-6, 3001)
 
 
@@ -58,13 +54,7 @@ def test_short_run_raises():
 
 
 def run_post(folder):
-    return subprocess.run(
-        [sys.executable, "-m", "sevdel.post_start"],
-        cwd=ROOT,
-        env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
-        capture_output=True,
-        text=True,
-    )
+    return post_runner.run_post("sevdel.post_start", folder)
 
 
 def test_prints_time_in_us(tmp_path):

@@ -1,17 +1,14 @@
 # ------------------------------------------------------------------
 # test_post_wake.py  Wake-up figures on made-up modulator waveforms
 # ------------------------------------------------------------------
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+import post_runner
+from post_runner import figures
 from sevdel.post_wake import (COLUMNS, converting_power, enable_edges, power_down_current,
                               shortest_phase, wake_time)
 
-ROOT = Path(__file__).resolve().parents[1]
 
 # ---------------------------------------------------------------- bench timing
 SUPPLY      = 1.8
@@ -229,22 +226,9 @@ def write_wave(folder, wave):
 
 
 def run_post(folder):
-    return subprocess.run(
-        [sys.executable, "-m", "sevdel.post_wake"],
-        cwd=ROOT,
-        env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
-        capture_output=True,
-        text=True,
-    )
+    return post_runner.run_post("sevdel.post_wake", folder)
 
 
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
 
 
 def test_prints_every_figure(tmp_path):

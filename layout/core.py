@@ -1,0 +1,88 @@
+# ------------------------------------------------------------------
+# core.py  First-integrator core: leaf GDS, floorplan and plot
+# ------------------------------------------------------------------
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+import gdstk
+
+from layout import kit
+
+CELLS = ("ota", "cmfb", "int1_sc")
+SPACING = 10.0
+
+# Layers drawn in the plot, bottom first, with their colours
+PLOT_LAYERS = [
+    ("nwell", "#d9ead3"), ("diff", "#6aa84f"), ("poly", "#cc0000"), ("li1", "#8e7cc3"),
+    ("met1", "#3d85c6"), ("met2", "#e69138"), ("met3", "#a64d79"), ("capm", "#45818e"),
+    ("met4", "#7f6000"),
+]
+
+
+def leaves():
+    """Each leaf cell drawn by its own module, name -> gdstk cell."""
+    return {name: importlib.import_module(f"layout.{name}").draw() for name in CELLS}
+
+
+def floorplan(cells):
+    """The OTA above, the CMFB to its right, the capacitor array and switches below."""
+    core = gdstk.Cell("sevdel_core")
+    (ota_x0, ota_y0), (ota_x1, _) = cells["ota"].bounding_box()
+    (sc_x0, sc_y0), (sc_x1, sc_y1) = cells["int1_sc"].bounding_box()
+    (cm_x0, cm_y0), _ = cells["cmfb"].bounding_box()
+    core.add(gdstk.Reference(cells["int1_sc"], (-sc_x0, -sc_y0)))
+    top = sc_y1 - sc_y0 + SPACING
+    core.add(gdstk.Reference(cells["ota"], (-ota_x0, top - ota_y0)))
+    core.add(gdstk.Reference(cells["cmfb"], (ota_x1 - ota_x0 + SPACING - cm_x0, top - cm_y0)))
+    return core
+
+
+def plot(cell, path, width_px=900):
+    """Small PNG of the drawn layers."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    polygons = cell.get_polygons(include_paths=True)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    figure, axes = plt.subplots(figsize=(width_px / 100, width_px / 100 * (y1 - y0) / (x1 - x0) + 0.4),
+                                dpi=100)
+    for name, colour in PLOT_LAYERS:
+        layer, datatype = kit.LAYER[name]
+        shapes = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
+        if shapes:
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
+                                               alpha=0.55, label=name))
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the first-integrator core")
+    parser.add_argument("--out", default=str(kit.BUILD))
+    parser.add_argument("--plot", help="PNG of the placed core")
+    options = parser.parse_args()
+    out = Path(options.out)
+
+    cells = leaves()
+    for name, cell in cells.items():
+        kit.write(cell, out / f"{name}.gds")
+    core = floorplan(cells)
+    kit.write(core, out / "sevdel_core.gds")
+    (x0, y0), (x1, y1) = core.bounding_box()
+    print(f"core {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    if options.plot:
+        plot(core, options.plot)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

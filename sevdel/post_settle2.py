@@ -1,0 +1,111 @@
+# ------------------------------------------------------------------
+# post_settle2.py  Second-integrator DAC coefficient and settling
+# ------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sevdel import wrdata
+from sevdel.post_settle import FINAL_LEAD, SETTLE_GUARD
+from sevdel.settling import crossings, time_to_settle
+
+WAVE_FILE = "settle2_wave.txt"
+VECTORS = ("v(i2p)", "v(i2n)", "v(p2)", "v(p2d)", "v(rst)", "v(t2)",
+           "v(tap28)", "v(tap0)", "v(vddd)")
+
+C = 0.5
+LEVELS = 7
+HIGH_CODE = 6
+LOW_CODE = 1
+TOLERANCE = 0.005
+MEASURED_STEPS = 8
+MINIMUM_SUPPLY = 1.0
+
+
+def read_wave(path):
+    wave = wrdata.read(path, VECTORS, singlescale=True)
+    if wave["time"].size < 100:
+        raise ValueError(f"{path}: only {wave['time'].size} samples")
+    supply = float(np.median(wave["v(vddd)"]))
+    if supply < MINIMUM_SUPPLY:
+        raise ValueError(f"{path}: supply reads {supply:.3f} V")
+    return wave
+
+
+def p2_windows(wave):
+    """P2D edge, end of P2, DAC level and final I2 of every P2 after RST."""
+    t = wave["time"]
+    half = 0.5 * float(np.median(wave["v(vddd)"]))
+    rst_falls = crossings(t, wave["v(rst)"], half, "fall")
+    if rst_falls.size == 0 or wave["v(rst)"][-1] > half:
+        raise ValueError("RST never falls for good")
+    i2 = wave["v(i2p)"] - wave["v(i2n)"]
+    p2_rises = crossings(t, wave["v(p2)"], half, "rise")
+    p2_falls = crossings(t, wave["v(p2)"], half, "fall")
+    p2d_rises = crossings(t, wave["v(p2d)"], half, "rise")
+
+    windows = []
+    for rise in p2_rises[p2_rises > rst_falls[-1]]:
+        later = p2_falls[p2_falls > rise]
+        if later.size == 0:
+            break
+        end = float(later[0]) - FINAL_LEAD
+        t0 = p2d_rises[(p2d_rises > rise) & (p2d_rises < end)]
+        if t0.size != 1:
+            raise ValueError(f"P2 at {rise * 1e9:.2f} ns has {t0.size} P2D rises")
+        code = HIGH_CODE if np.interp(end, t, wave["v(t2)"]) > half else LOW_CODE
+        span = float(np.interp(end, t, wave["v(tap28)"]) - np.interp(end, t, wave["v(tap0)"]))
+        windows.append({"t0": float(t0[0]), "end": end, "level": (2 * code - LEVELS) / LEVELS,
+                        "span": span, "final": float(np.interp(end, t, i2))})
+    return windows
+
+
+def measure(wave, count=MEASURED_STEPS):
+    """DAC coefficient of each step, its worst error against c and the worst settling time."""
+    windows = p2_windows(wave)
+    if len(windows) < count + 1:
+        raise ValueError(f"{len(windows)} P2 phases after RST, {count + 1} needed")
+    t = wave["time"]
+    i2 = wave["v(i2p)"] - wave["v(i2n)"]
+    steps = []
+    for previous, window in zip(windows[-count - 1:-1], windows[-count:]):
+        ideal = -C * window["span"] * window["level"]
+        measured = window["final"] - previous["final"]
+        inside = (t > window["t0"]) & (t < window["end"])
+        times = np.concatenate(([window["t0"]], t[inside], [window["end"]]))
+        values = np.concatenate(([np.interp(window["t0"], t, i2)], i2[inside], [window["final"]]))
+        seconds = time_to_settle(times, values, window["t0"], window["final"],
+                                 TOLERANCE * abs(ideal))
+        if seconds > window["end"] - window["t0"] - SETTLE_GUARD:
+            raise ValueError(f"I2 step at {window['t0'] * 1e9:.2f} ns is still moving at the end of P2")
+        steps.append({"t0": window["t0"], "ideal": ideal, "measured": measured,
+                      "coefficient": -measured / (window["span"] * window["level"]),
+                      "settle": seconds})
+    if not (any(step["ideal"] > 0 for step in steps) and any(step["ideal"] < 0 for step in steps)):
+        raise ValueError("measured steps do not include both signs")
+    worst_error = max(abs(step["coefficient"] / C - 1) for step in steps)
+    worst_settle = max(step["settle"] for step in steps)
+    return worst_error, worst_settle, steps
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    worst_error, worst_settle, steps = measure(read_wave(Path(folder) / WAVE_FILE))
+    for step in steps:
+        print(f"step at {step['t0'] * 1e9:8.2f} ns: ideal {step['ideal']:+.4f} V, measured "
+              f"{step['measured']:+.4f} V, c = {step['coefficient']:.4f}, "
+              f"settled in {step['settle'] * 1e9:.2f} ns")
+    print(f"c_error_pct = {worst_error * 100:.4f}")
+    print(f"t_ns = {worst_settle * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ValueError as error:
+        print(f"post_settle2: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -71,6 +71,14 @@ bench at the corners of the locked limits and judges each row. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, with its reason, and is not signed off.
 
+Two configurations are signed off. signoff/sevdel.toml (kind models,
+with the locked sevdel.limits.toml) runs every bench of the whole part,
+and signoff/core.toml (kind analog, with the locked core.limits.toml)
+checks the drawn first-integrator core (ota, cmfb and int1_sc) with the
+kit's DRC decks and LVS and runs the settle and ota benches on its
+extracted netlists. The same three cells carry their layouts in
+signoff/sevdel.toml, so every bench there simulates the extracted core.
+
 Kind models does not check that the corners are there, that the blocks are
 transistors, or that a figure comes from a simulation, so these hold by
 construction. The corners come only from the locked limits, and no deck sets
@@ -95,21 +103,23 @@ Other targets are listed below.
 
 | Target | What it does |
 | --- | --- |
-| make tables | gm/ID, delay and latch tables from ngspice sweeps into build/tables |
+| make tables | gm/ID, delay and latch tables from ngspice sweeps into build/tables, at tt, ss and ff |
+| make layout | the core's leaf GDS (ota, cmfb, int1_sc) and a plot into build/layout, with gdstk from Magic's device generators |
 | make wake CORNER=ff | wake bench: enable to settled bias, converting power, power-down current |
-| make dc, settle, ota, latch, start | one bench at CORNER |
+| make dc, settle, settle2, dac3, ota, latch, start | one bench at CORNER |
 | make test | pytest of the measurement code and the logic replay |
-| make check | tests, then `signoff run` on every configuration in signoff/ |
-| make sndr, make layout | not built yet (signoff/pending) |
+| make check | tables, tests and layout, then `signoff run` on every configuration in signoff/ |
+| make sndr | not built yet (signoff/pending) |
 
 ## Files
 
 | Folder | Contents |
 | --- | --- |
 | spice/ | one leaf block a file, and the upper levels int1, int2, mod and sevdel |
+| layout/ | the core's cells (ota.py, cmfb.py, int1_sc.py), their floorplan (core.py) and the kit primitives (kit.py) |
 | benches/ | ngspice decks of the benches and the Icarus replay bench |
 | rtl/ | cancel.sv, the cancellation logic |
 | sevdel/ | measurements, tables and the dc command bench (Python) |
 | tests/ | pytest tests, tests/cases for inputs, tests/faults for planted faults |
-| signoff/ | sevdel.toml, the locked limits and the pending list |
+| signoff/ | sevdel.toml, core.toml, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and run times |

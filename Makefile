@@ -45,20 +45,12 @@ rtl:
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each in its own build/signoff folder,
-# so the short runs of one fill the cores that the long runs of the other
-# leave free. Each log is printed whole when both have ended.
+# One configuration at a time: two side by side ran sixteen ngspice jobs,
+# whose extracted OTA benches need about 2 GB each, and the kernel killed
+# some of them for memory.
 signoff: deps layout
-	@mkdir -p build/logs
-	@for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
-	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    echo "== signoff run $$config"; cat build/logs/$$name.log; \
-	    rc=$$(cat build/logs/$$name.rc 2>/dev/null || echo missing); \
-	    [ "$$rc" = 0 ] || { echo "signoff run $$config exited $$rc"; status=1; }; \
+	    echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

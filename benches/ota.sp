@@ -4,6 +4,10 @@
 * ota.sp  OTA gain and loop stability testbench
 * ------------------------------------------------------------------
 
+* The bias cell stays schematic in the analog configuration of the drawn
+* core, so the deck brings it itself (ignored where it is a listed cell).
+.include spice/bias.spice
+
 * ------------------------------------------------------------------
 * Supplies, references and static phase levels
 * ------------------------------------------------------------------

@@ -5,6 +5,17 @@ first-integrator settling on a 0.5 V differential step, loaded by stage 2 and th
 .include spice/int1.spice
 .include spice/int2.spice
 
+* The blocks around the core stay schematic in the analog configuration of
+* the drawn core, which lists only ota, cmfb and int1_sc, so the deck brings
+* them itself. Where they are cells of the configuration, its copies come
+* first and these are ignored.
+.include spice/bias.spice
+.include spice/clkgen.spice
+.include spice/string.spice
+.include spice/dac1.spice
+.include spice/latch.spice
+.include spice/int2_sc.spice
+
 * ------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------

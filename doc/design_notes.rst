@@ -177,4 +177,25 @@ replica is built of single fingers, so on the schematic it set VBR
 18.6 mV above the CMC that the main branches need, and the common mode
 ended 13 mV low at ss and 14 mV high at ff. The extraction of the drawn
 OTA gives every finger as its own device, and on it the error is 1.4,
-5.6 and 2.0 mV at tt, ss and ff, most of it the VBC buffer's own offset.
+5.6 and 2.0 mV at tt, ss and ff, most of it the VBC buffer's own offset
+(its pair works at drains 0.4 V apart at ss). With the buffer's pair and
+mirror at L 2 um the extracted error is 1.2, 4.3 and 1.2 mV (DC sweeps of
+CMC with the outputs held at VCM). L 4 um would give less but broke the
+wide-metal spacing rule of the drawn buffer, so it was not kept.
+
+19 Two sign-off runs side by side ran out of memory
+====================================================
+
+make check first ran the two configurations at the same time. That made
+sixteen ngspice jobs, and the OTA bench on the extracted core needs about
+2 GB, so the kernel killed five OTA runs and the core's rows had no value.
+The configurations now run one after the other.
+
+20 Core benches that named undrawn cells
+========================================
+
+signoff/core.toml first listed the blocks around the core (bias, clkgen,
+string, latch, dac1, int2_sc) as cells without layout, and signoff of kind
+analog then judged the settle and OTA rows on the schematic only. The
+configuration lists the three drawn cells, and the settle and ota decks
+include the other blocks as schematic fixtures.

@@ -212,7 +212,9 @@ them are listed below. Where a figure is given, the run is named.
        and 2.0 mV of VBC at tt, ss and ff (DC sweeps of the extracted
        netlist, against 1.4, 12.8 and 13.6 mV on the schematic). The rest
        is the VBC buffer's systematic offset, because its pair works at
-       drain voltages 0.39 V apart at ss. The buffer is not changed yet.
+       drain voltages 0.39 V apart at ss. The buffer's pair and mirror are
+       now 2 um long, which leaves 1.2, 4.3 and 1.2 mV on the extracted
+       OTA.
      - dc bench, row cm_gap; wake bench, rows wake and wake_fast.
 
 5 Review of the revised plan

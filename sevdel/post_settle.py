@@ -91,13 +91,13 @@ def p2_windows(wave):
     return windows
 
 
-def settle_step(t, i1, window):
-    """Settling time of I1 from the P2D edge to within TOLERANCE of its final."""
+def settle_step(t, i1, window, tolerance=TOLERANCE):
+    """Settling time of an integrator output from the P2D edge to within tolerance of its final."""
     t0, end, final = window["t0"], window["end"], window["final"]
     inside = (t > t0) & (t < end)
     times = np.concatenate(([t0], t[inside], [end]))
     values = np.concatenate(([np.interp(t0, t, i1)], i1[inside], [final]))
-    seconds = time_to_settle(times, values, t0, final, TOLERANCE)
+    seconds = time_to_settle(times, values, t0, final, tolerance)
     if seconds > end - t0 - SETTLE_GUARD:
         raise ValueError(f"step at {t0 * 1e9:.2f} ns is still moving {seconds * 1e9:.2f} ns "
                          f"after P2D, at the end of P2")

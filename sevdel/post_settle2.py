@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from sevdel import wrdata
-from sevdel.post_settle import FINAL_LEAD, SETTLE_GUARD
-from sevdel.settling import crossings, time_to_settle
+from sevdel.post_settle import FINAL_LEAD, settle_step
+from sevdel.settling import crossings
 
 WAVE_FILE = "settle2_wave.txt"
 VECTORS = ("v(i2p)", "v(i2n)", "v(p2)", "v(p2d)", "v(rst)", "v(t2)",
@@ -73,13 +73,7 @@ def measure(wave, count=MEASURED_STEPS):
     for previous, window in zip(windows[-count - 1:-1], windows[-count:]):
         ideal = -C * window["span"] * window["level"]
         measured = window["final"] - previous["final"]
-        inside = (t > window["t0"]) & (t < window["end"])
-        times = np.concatenate(([window["t0"]], t[inside], [window["end"]]))
-        values = np.concatenate(([np.interp(window["t0"], t, i2)], i2[inside], [window["final"]]))
-        seconds = time_to_settle(times, values, window["t0"], window["final"],
-                                 TOLERANCE * abs(ideal))
-        if seconds > window["end"] - window["t0"] - SETTLE_GUARD:
-            raise ValueError(f"I2 step at {window['t0'] * 1e9:.2f} ns is still moving at the end of P2")
+        seconds = settle_step(t, i2, window, TOLERANCE * abs(ideal))
         steps.append({"t0": window["t0"], "ideal": ideal, "measured": measured,
                       "coefficient": -measured / (window["span"] * window["level"]),
                       "settle": seconds})

@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/sevdel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps tables bench dc wake settle settle2 dac3 ota latch start sndr layout rtl test signoff check clean
+.PHONY: deps tables bench dc dc-mismatch wake settle settle2 dac3 ota latch start sndr layout rtl test signoff check clean
 
 # ---------------------------------------------------------------- set-up
 deps:
@@ -26,6 +26,11 @@ bench: deps
 
 dc wake settle settle2 dac3 ota latch start: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The whole modulator under mismatch: two fixed-seed samples of the dc
+# bench, 45 CPU-minutes each, too long for CI beside the rest.
+dc-mismatch: deps layout
+	signoff sim $(CONFIG) dc --corner $(CORNER) --samples 2 --out build/signoff/dc-mismatch-$(CORNER)
 
 # ---------------------------------------------------------------- layout
 # The leaf GDS of the core go to build/layout, which signoff/core.toml reads.

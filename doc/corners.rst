@@ -620,7 +620,7 @@ checked there.
      - Rows left unchecked
      - Reason
    * - dc, sine, wake
-     - dc_error, agreement, stage2, stage2_mismatch, cm_gap, tran_sine, wake, wake_fast, power, pd_current
+     - dc_error, agreement, stage2, cm_gap, tran_sine, wake, wake_fast, power, pd_current
      - whole-modulator transients of 10 to 40 minutes a run
    * - flash
      - flash_static

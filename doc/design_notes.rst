@@ -199,3 +199,15 @@ string, latch, dac1, int2_sc) as cells without layout, and signoff of kind
 analog then judged the settle and OTA rows on the schematic only. The
 configuration lists the three drawn cells, and the settle and ota decks
 include the other blocks as schematic fixtures.
+
+21 Whole-modulator runs on the extracted core
+=============================================
+
+With the drawn core's layout key in signoff/sevdel.toml, the dc and sine
+runs were still going after 66 CPU-minutes, against about 45 on the
+schematic core, and ended at their 70-minute limit. The same run gave
+c = 0.67% short at ss and 27 C in the settle2 bench on the extracted OTA,
+against 0.35% on the schematic, because the extracted folding nodes carry
+about 67 fF of wiring each. The whole-part benches simulate the schematic
+core again until both are mended, and the core's own rows are signed off
+extracted in signoff/core.toml.

@@ -128,8 +128,9 @@ The cases of the second review are listed below, with what was found.
      - medium
      - The core (ota, cmfb, int1_sc) is drawn by layout/core.py. The
        analog configuration signoff/core.toml runs the ota and settle
-       benches on its extracted netlists, and signoff/sevdel.toml
-       simulates the same extracted cells in every bench.
+       benches on its extracted netlists. The whole-part benches of
+       signoff/sevdel.toml still simulate the core's schematic, because
+       on the extracted core a dc run passed its time limit (pending).
      - rows settle, ota_gain, ota_pm and ota_cm_pm of signoff/core.toml at
        nine points; the planted layout fault cf1_unit_swapped.
    * - C3
@@ -182,7 +183,7 @@ them are listed below. Where a figure is given, the run is named.
        spice/string.spice).
      - dc bench prints the I2-to-tap common-mode gap at the strobe
        (cm_gap_mv, row cm_gap) and its largest value in the window
-       (cm_gap_window_mv); rows stage2 and stage2_mismatch.
+       (cm_gap_window_mv); row stage2 at every corner.
    * - D3
      - At reltol 1e-3 the flash made misses that went away at 1e-4.
      - high

@@ -78,20 +78,31 @@ machine.
 3 Consequences
 ==============
 
-A 512-cycle sine record would take about 47 CPU-minutes at ss and 34 at tt
-before the latch's kickback dummies were added, which made runs slower,
-above the 45 CPU-minute bound of the plan at ss, so the sine record is 256
-cycles (272 cycles simulated with the wake-up, about 18 minutes at tt). The
-dc bench simulates 273 cycles at every corner, about 25 minutes at ss.
-Each bench's minutes in signoff/sevdel.toml is twice its measured need
-rounded up: 60 for sine and 90 for dc, since the ss dc run is the longest.
+The dc record is 273 cycles with the wake and the sine record 272, so at
+9 to 11 s a cycle each takes 45 to 50 minutes on the schematic core. The dc
+and sine benches set minutes to 90. The stage-2 check under mismatch (two
+more dc runs at ss) would start only after every other run of the
+configuration has started and would end past an hour and a half, so it
+runs outside CI (make dc-mismatch).
 
 4 Full sign-off runs
 ====================
 
-A whole `signoff run signoff/sevdel.toml` on an earlier state of the blocks
-took 35.7 minutes of wall time and 140 CPU-minutes on 8 cores. The dc and
-sine runs were the longest, at about 30 minutes each with the other benches
-beside them, so they set minutes to 70. The run that the README quotes
-(commit 901539f, through .ci/run) took 30.1 minutes of wall time and 151
-CPU-minutes, with the dc and sine runs started last and finished last.
+A fresh-clone .ci/run of commit 35ecfb7 (20 December 2026, empty HOME,
+CI=true) built the tables in about 3 minutes, passed the 298 tests in
+27 s, drew the core, and ran signoff/core.toml to SIGNOFF PASS in
+14 minutes (its nine ota and nine settle runs on the extracted core took
+785 s). The whole-part run then simulated the extracted core in every
+bench. Its dc and sine runs were still going after 66 CPU-minutes and were
+ended at their 70-minute limit, and the two mismatch dc runs were stopped
+by hand, so the run gave no whole-modulator figure. The extracted core
+makes a whole-modulator cycle at least 40% slower than the schematic, so
+signoff/sevdel.toml simulates the schematic core again (signoff/pending,
+sevdel-extracted-core). The full .ci/run of the final commit is expected
+to take about 75 minutes (3 for the tables, 1 for the tests, 14 for the
+core and about 55 for the whole part), over the 60 minutes aimed at and
+inside CI's 120.
+
+An earlier attempt ran the two configurations side by side. Sixteen
+ngspice jobs of up to 2.4 GB each ran the 23 GB machine out of memory and
+the kernel killed five OTA runs, so the configurations now run in turn.

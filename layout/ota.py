@@ -453,11 +453,11 @@ def buffer_units():
     V, G = "VDDA", "VSS"
     # Both pairs ABBA, one finger to a unit
     pmos = [
-        Unit("xmpb12", PFET, 10, 2, ["BM", V, "VBC", V, "BM"], ["BM"] * 4),
+        Unit("xmpb12", PFET, 5, 1, ["BM", V, "VBC", V, "BM"], ["BM"] * 4),
     ]
     nmos = [
         Unit("xmntb", NFET, 2, 0.5, [G, "TB", G], ["IB", "IB"]),
-        Unit("xmnb12", NLVT, 8, 2, ["BM", "TB", "VBC", "TB", "BM"], ["VBR", "VBC", "VBC", "VBR"]),
+        Unit("xmnb12", NLVT, 4, 1, ["BM", "TB", "VBC", "TB", "BM"], ["VBR", "VBC", "VBC", "VBR"]),
     ]
     return pmos, nmos
 

@@ -90,13 +90,14 @@ XMPTOPR NTR   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=5      l=1    nf=1 
 * The replica sources only a few uA, too little to charge the CMC node
 * and the refresh capacitors within the wake precharge, so VBC is a
 * unity-gain copy of VBR with its own hold capacitor. BM sits 0.4 V below
-* VBC at ss and above it at ff, so the pair and mirror are 2 um long to
-* keep the systematic offset that this leaves under 5 mV.
+* VBC at ss, which leaves a systematic offset of about 6 mV there. A 2 um
+* pair and mirror halved it but loaded VBR four times more, and the wake at
+* ss grew from 0.98 to 1.02 us, so the buffer stays at L 1 um for now.
 XMNTB   TB    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=4      l=0.5  nf=2  ad=0.58     as=1.16     pd=4.58     ps=9.16      $ 20 uA tail (two units of XMNB), 14 uA at ss -40 C with IB 7.1 uA
-XMNB1   BM    VBR   TB    VSS  sky130_fd_pr__nfet_01v8_lvt w=16     l=2    nf=2  ad=2.32     as=4.64     pd=16.58    ps=33.16     $ lvt for tail headroom, TB 0.18 V at ss -40 C, 0.23 V at ff 85 C
-XMNB2   VBC   VBC   TB    VSS  sky130_fd_pr__nfet_01v8_lvt w=16     l=2    nf=2  ad=2.32     as=4.64     pd=16.58    ps=33.16     $ matches XMNB1
-XMPB1   BM    BM    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=20     l=2    nf=2  ad=2.9      as=5.8      pd=20.58    ps=41.16     $ 10 uA like XMPBT, BM 0.36 V at ss -40 C, 0.86 V at ff 85 C
-XMPB2   VBC   BM    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=20     l=2    nf=2  ad=2.9      as=5.8      pd=20.58    ps=41.16     $ matches XMPB1
+XMNB1   BM    VBR   TB    VSS  sky130_fd_pr__nfet_01v8_lvt w=8      l=1    nf=2  ad=1.16     as=2.32     pd=8.58     ps=17.16     $ lvt for tail headroom, TB 0.20 V at ss -40 C, 0.25 V at ff 85 C
+XMNB2   VBC   VBC   TB    VSS  sky130_fd_pr__nfet_01v8_lvt w=8      l=1    nf=2  ad=1.16     as=2.32     pd=8.58     ps=17.16     $ matches XMNB1
+XMPB1   BM    BM    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10     l=1    nf=2  ad=1.45     as=2.9      pd=10.58    ps=21.16     $ 10 uA like XMPBT, BM 0.39 V at ss -40 C, 0.90 V at ff 85 C
+XMPB2   VBC   BM    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10     l=1    nf=2  ad=1.45     as=2.9      pd=10.58    ps=21.16     $ matches XMPB1
 XCBC    VBC   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                                         $ 0.5 pF, takes the refresh charge and sets the buffer dominant pole
 
 * ------------------------------------------------------------------

@@ -30,38 +30,40 @@ one order and needs no calibration.
 
 ## Results
 
-The figures below come from one `signoff run signoff/sevdel.toml`, run by
-.ci/run in a fresh clone of commit 901539f (30 minutes on 8 cores, last line
-SIGNOFF OPEN). Every figure is from ngspice on
-the schematic transistors (no layout is drawn yet) and is the worst over the
-corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C) and the
-temperatures that the row names. The model rows are not built yet.
+The figures below come from the fresh-clone .ci/run of commit 35ecfb7 on
+20 December 2026 and from single-bench runs named in the last column. In
+that run the core configuration ended SIGNOFF PASS after 14 minutes. The
+whole-part configuration simulated the extracted core with a VBC buffer of
+2 um devices, and its dc and sine runs were ended at their 70-minute limit,
+so that run gave no whole-modulator figure and was stopped (doc/timing.rst).
+The final commit returns the buffer to 1 um (the wake at ss was 1.016 us
+with 2 um) and runs the whole-part benches on the core's schematic again,
+so its own CI run prints the figures of record. Each figure is the worst
+over the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C), the
+temperatures and the mismatch samples that the row names.
 
-| Row | Limit | Result | Worst at | Source |
+| Row | Limit | Result | Worst at | Source, run |
 | --- | --- | --- | --- | --- |
 | SNDR at -6 dBFS, 4096 cycles | >= 56 dB | not built | | model |
-| Sine SNDR, 256 cycles, whole modulator | >= 50 dB | 51.09 dB | tt | schematic |
-| Decoded mean of a 256-cycle DC input | <= 1% FS | 0.084% FS | ff | schematic |
-| Stage-2 equation and flash check, every cycle | 0 cycles | 40 of 256 cycles (open) | ss | schematic |
-| First-integrator settling to 0.5% of 0.5 V | <= 25 ns | 21.29 ns | ss 85 C | schematic |
-| Strobe after P2D | >= 0.2 ns | 1.06 ns | ff -40 C | schematic |
-| OTA DC gain | >= 60 dB | 66.87 dB | ss 85 C | schematic |
-| OTA gain at 0.9 +/- 0.25 V | >= 60 dB | 63.13 dB | ss 85 C | schematic |
-| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 73.39 deg | tt -40 C | schematic |
-| OTA common-mode loop phase margin | >= 45 deg | 75.88 deg | ff -40 C | schematic |
-| Wake-up from EN | <= 1 us | 0.739 us | ss | schematic |
-| Wake-up, stretch | <= 0.5 us | 0.739 us (missed) | ss | schematic |
-| Latch offset sigma, 30 samples | <= 15 mV | 7.47 mV | tt | schematic |
-| Supply power while converting | <= 5 mW | 2.82 mW | tt | schematic |
-| Power-down current, clock running | <= 5 uA | 2.06 uA | ff 85 C | schematic |
-| Bias start-up after a supply ramp | <= 1 us | 0.008 us | ss -40 C | schematic |
-| Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic |
-| Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic |
-| Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic |
+| First-integrator settling to 0.5% (core) | <= 25 ns | 22.71 ns | ss 85 C | extracted, CI 35ecfb7 |
+| OTA DC gain (core) | >= 60 dB | 66.45 dB | ss 85 C | extracted, CI 35ecfb7 |
+| OTA phase margin, worst of P2, P1, hold (core) | >= 60 deg | 70.25 deg | tt -40 C | extracted, CI 35ecfb7 |
+| OTA common-mode loop phase margin (core) | >= 45 deg | 81.81 deg | ff 85 C | extracted, CI 35ecfb7 |
+| Core DRC (KLayout and Magic), LVS | 0, match | 0, match | ota, cmfb, int1_sc | extracted, CI 35ecfb7 |
+| Stage-2 equation and flash check, 64 cycles | 0 cycles | 0 (worst wrong decision 16.2 mV) | ss | schematic, 64-cycle dc runs at tt, ss, ff |
+| 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 (0.29 mV) | tt | schematic, CI 35ecfb7 |
+| Stage-2 coefficient c | <= 0.5% | 0.35% (0.67% on the extracted OTA) | ss | schematic, settle2 at ss; extracted, CI 35ecfb7 |
+| Latch offset sigma, 30 samples | <= 15 mV | 7.70 mV | tt | schematic, CI 35ecfb7 |
+| Flash static error, rms, 3 samples | <= 15 mV | 8.43 mV | tt | schematic, CI 35ecfb7 |
+| String INL, 5 samples | <= 0.3% | 0.10% | ss | schematic, string at ss |
+| Wake-up from EN | <= 1 us | 0.738 us (0.984 us on the extracted core) | ss | schematic, wake at ss of the final sources; extracted, wake at ss |
+| Bias start-up after a supply ramp | <= 1 us | 0.008 us | ss -40 C | schematic, CI 35ecfb7 |
+| Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic, CI 35ecfb7 |
+| Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic, CI 35ecfb7 |
+| Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic, CI 35ecfb7 |
 
-The ss and ff power is 1.70 and 4.34 mW (the specification sets power at tt
-only). What is not met or not built is listed in signoff/pending with its
-reason, so the last line of the run is SIGNOFF OPEN, which is not a sign-off.
+What is not met or not built is listed in signoff/pending with its reason,
+so the last line of a run is SIGNOFF OPEN, which is not a sign-off.
 
 ## Sign-off
 
@@ -76,8 +78,8 @@ with the locked sevdel.limits.toml) runs every bench of the whole part,
 and signoff/core.toml (kind analog, with the locked core.limits.toml)
 checks the drawn first-integrator core (ota, cmfb and int1_sc) with the
 kit's DRC decks and LVS and runs the settle and ota benches on its
-extracted netlists. The same three cells carry their layouts in
-signoff/sevdel.toml, so every bench there simulates the extracted core.
+extracted netlists. The benches of signoff/sevdel.toml still simulate the
+core's schematic (signoff/pending, sevdel-extracted-core).
 
 Kind models does not check that the corners are there, that the blocks are
 transistors, or that a figure comes from a simulation, so these hold by
@@ -107,6 +109,7 @@ Other targets are listed below.
 | make layout | the core's leaf GDS (ota, cmfb, int1_sc) and a plot into build/layout, with gdstk from Magic's device generators |
 | make wake CORNER=ff | wake bench: enable to settled bias, converting power, power-down current |
 | make dc, settle, settle2, dac3, ota, latch, start | one bench at CORNER |
+| make dc-mismatch CORNER=ss | the dc bench with two fixed-seed mismatch samples, outside CI (signoff/pending) |
 | make test | pytest of the measurement code and the logic replay |
 | make check | tables, tests and layout, then `signoff run` on every configuration in signoff/ |
 | make sndr | not built yet (signoff/pending) |

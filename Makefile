@@ -28,14 +28,17 @@ dc wake settle settle2 dac3 ota latch start: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The whole modulator under mismatch: two fixed-seed samples of the dc
-# bench, 45 CPU-minutes each, too long for CI beside the rest.
+# bench, about 30 CPU-minutes each. Row stage2_mismatch runs them at ss in
+# CI; tt and ff are run here, outside CI (doc/corners.rst).
 dc-mismatch: deps layout
 	signoff sim $(CONFIG) dc --corner $(CORNER) --samples 2 --out build/signoff/dc-mismatch-$(CORNER)
 
 # ---------------------------------------------------------------- layout
-# The leaf GDS of the core go to build/layout, which signoff/core.toml reads.
+# The leaf GDS of the core go to build/layout, with Magic's extraction of
+# each (signoff extract) and its parallel fingers merged (layout/merge.py),
+# which both configurations simulate.
 layout: deps
-	$(PYTHON) -m layout.core --plot build/layout/core_layout.png
+	$(PYTHON) -m layout.core --plot build/layout/core_layout.png --netlists
 
 # ---------------------------------------------------------------- not built yet
 sndr:

@@ -68,7 +68,11 @@ the specification's and the project's rows of these benches, and the
 benches and cells of the sign-off configuration unchanged. Every block was
 simulated on its schematic, as the schematics stood in the working tree
 that became commit a9d909f (the VBC buffer of the OTA was lengthened after
-these runs). Each bench was run at each
+these runs). The OTA's top and cascode bias branches were later given four
+and two times their current with their diodes widened in proportion, and
+P2 now starts two delay cells earlier (design notes 23 and 24); the bias
+levels are unchanged by construction, and the crossed-corner runs were not
+repeated on that revision. Each bench was run at each
 corner with the command below, on 20 December 2026 between 05:04 and
 05:32 UTC, two runs at a time::
 

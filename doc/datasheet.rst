@@ -64,7 +64,8 @@ Cycle n starts when P2 falls. STB rises after P2D and one delay cell have
 fallen, and every latch decides on the integrator outputs left by the
 previous P2. Each latch drives its own strobe, so the edge is under 0.3 ns
 at every corner. P1 rises only after four more delay cells, about 2.5 ns
-after the strobe at ss, when every latch has decided. In P1 stage 1 samples
+after the strobe at ss, when every latch has decided. P2 rises one delay
+cell after P1D falls and ends at the rising clock edge. In P1 stage 1 samples
 the input on Cs1 and stage 2 samples I1 on Ca. In P2 Cs1 and Cb take TAP28
 or TAP0 by y1, and Cc takes the tap pair of the 3-bit level. Summing nodes
 sit at VCMI (about 0.4 V) and open before the input-side switches.
@@ -106,7 +107,9 @@ makes PD, which gates the clock and turns every block off only after the
 clock has stopped. For 4.5 cycles after EN is synchronized, RST ties the
 summing nodes to VCMI, the integrator outputs to VCM and CMC to VBC, so each
 feedback capacitor holds VCM - VCMI and the CMFB starts from its operating
-charge.
+charge. The OTA's top and cascode gate lines, pulled to VDDA in power-down,
+are brought down by 40 and 20 uA branches, so they and the replica that
+makes VBC have settled before RST falls.
 
 4 Characteristics
 =================
@@ -163,7 +166,9 @@ layout/core.py (`make layout`) with gdstk, from the kit's own device
 generators run in Magic. Each cell is a leaf with its own GDS in
 build/layout, and signoff/core.toml checks it with the kit's KLayout and
 Magic rules, matches it against its schematic and simulates its extracted
-netlist. The plot below is written by the same script (placed core,
+netlist. The extracted netlist is Magic's, with the fingers of each
+transistor merged into one multiplied instance (layout/merge.py), and every
+bench of signoff/sevdel.toml simulates the core from it. The plot below is written by the same script (placed core,
 175.5 x 292.6 um) and copied from build/layout/core_layout.png.
 
 .. image:: core_layout.png

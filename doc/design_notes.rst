@@ -211,3 +211,71 @@ against 0.35% on the schematic, because the extracted folding nodes carry
 about 67 fF of wiring each. The whole-part benches simulate the schematic
 core again until both are mended, and the core's own rows are signed off
 extracted in signoff/core.toml.
+
+22 Extracted fingers that doubled the run time
+==============================================
+
+Magic writes each finger of a drawn transistor as its own instance: the
+extracted OTA has 368 transistors where the schematic has 49. A 40-cycle
+stretch of the dc deck at ss took 331 s with the extracted core against
+161 s with the schematic core, 75% of it in device evaluation, and the OTA
+bench took 167 s and 2.6 GB. layout/merge.py now joins the fingers that
+share model, nets, width and length into one instance with m and mult set
+to their count (the kit scales mismatch by 1/sqrt(l w mult)), averages
+their junction areas, drops transistors with every terminal on one net,
+and keeps every wiring capacitor. signoff matches the merged netlist
+against the schematic again. On it the OTA bench took 34 s and 0.55 GB
+and gave the same gain, phase margins and settling time as the unmerged
+netlist to the last digit printed (ss, three temperatures), and settle2
+gave 2.1192% against 2.1203%.
+
+23 Bias lines that slewed for 300 ns after power-down
+=====================================================
+
+In the settle2 bench at ss the second-integrator common mode rose to
+1.52 V when RST fell and took 600 ns to come back, the first DAC step
+after wake was 2.1% short, and the wake bench gave 0.98 us on the
+extracted core. Probing the OTA showed the cause: power-down pulls the
+top gate line VBT to VDDA, and on enable only the 10 uA of XMNS2 pulls
+its 2.6 pF (the gates of XMPTOP1 and XMPTOP2) down 1.25 V, which took
+about 250 ns at ss -40 C; the cascode line VCP took about 150 ns. Until
+VBT arrived, the replica had no top current, so VBR and VBC sat near
+VSS, and RST fell with the CMFB holding CMC far below its level. The
+VBT branch now carries 40 uA and the VCP branch 20 uA, with their diodes
+widened in proportion so that both lines keep their levels. On the
+extracted core at ss the wake fell from 0.983 us to 0.662 us, and the
+first DAC step after wake is no longer the worst (settle2, ss -40 C:
+0.77% against 2.12%).
+
+24 Stage-2 DAC coefficient short on the extracted OTA
+=====================================================
+
+On the extracted core, settle2 gives c 0.59 to 0.77% short at ss
+against 0.28 to 0.35% on the schematic. The summing-node error decays
+with the closed-loop time constant, about 4.5 ns at ss, and ends near
+0.15 mV, of which about half is the static error of the finite gain
+(about 0.2% of c for 66 dB at a feedback factor near 0.3). Three attempts
+are recorded in doc/design_review.rst (D4): the bias-line fix above
+(0.77%), a longer P2, and more OTA current for stage 2. P2 now rises one
+delay cell after P1D falls instead of three, which gives it about 1.5 ns
+more at ss: 0.68%. With that, 1.5 times the stage-2 bias current gave
+0.63% and twice gave 0.77% (at 85 C): the faster loop gains less than
+the falling output resistance costs in static error, so the bias was
+left as it was. The row settle2_c stays open in signoff/pending with
+0.68% (ss, -40 C).
+
+25 Common-mode gap on the extracted core
+========================================
+
+With every whole-part bench on the extracted core, the dc runs at tt, ss
+and ff (signoff sim, 20 December 2026) put the I2 common mode at the
+strobe 1.1, 5.7 and -3.2 mV from the mid-point of TAP8 and TAP20
+(median over the record; worst 1.30, 6.29 and -5.05 mV). The mid-point
+itself sits 1.34, 1.18 and 1.10 mV below VCM, so the integrator's own
+common-mode error at the strobe is about -0.2, +4.5 and -4.3 mV, the VBC
+buffer's offset with its sign change from ss to ff. Taking the CMFB's
+reference from the taps' mid-point instead of VCM would move all three
+by about -1.2 mV, which helps ss and tt and breaks ff. The 2 um buffer
+would narrow the spread by about 2 mV, which still leaves ss near 5 mV.
+Row cm_gap stays open; a buffer whose pair and mirror see equal drain
+voltages at every corner is the fix still to be drawn.

@@ -199,24 +199,40 @@ them are listed below. Where a figure is given, the run is named.
      - The settle2 bench found c 1.0% short at ss with the flash as load.
        The lvt gates in series with Cc (W 1 and 2 um in dac3 and int2_sc)
        sit near threshold at mid-rail at 1.62 V and -40 C. They and the Ca
-       gates now have the stage-1 size (W 4 and 8 um).
-     - settle2 bench, row settle2_c (at most 0.5%) at nine points.
+       gates now have the stage-1 size (W 4 and 8 um), which leaves c
+       0.28 to 0.35% short at ss on the schematic core. On the extracted
+       core c is 0.59 to 0.77% short at ss: the summing-node error
+       decays with a 4.5 ns closed-loop time constant and about half of
+       what is left at the end of P2 is the static error of the finite
+       gain. Three attempts on the extracted core (design notes 23 and
+       24): the bias lines that slewed after power-down (first step after
+       wake 2.12% short, now 0.77%), P2 one delay cell after P1D instead
+       of three (0.68%), and 1.5 and 2 times the stage-2 bias current
+       (0.63% and 0.77%, not kept). The row stays open at 0.68%.
+     - settle2 bench, row settle2_c (at most 0.5%) at nine points,
+       open in signoff/pending.
    * - D5
      - The integrator common mode ended 13 mV low at ss and 14 mV high at
        ff, and the wake at ss was slow.
      - medium
-     - Two causes were found. The kit's ss and ff models give a single
+     - Three causes were found. The kit's ss and ff models give a single
        finger a different current from a finger of a 28-finger device
        (5.1% less for the fixed sinks at ss), so the 1/28 replica set VBR
        18.6 mV high at ss on the schematic. The drawn OTA is extracted
-       finger by finger, and on it the OTA needs a CMC within 1.4, 5.6
-       and 2.0 mV of VBC at tt, ss and ff (DC sweeps of the extracted
-       netlist, against 1.4, 12.8 and 13.6 mV on the schematic). The rest
-       is the VBC buffer's systematic offset, because its pair works at
-       drain voltages 0.39 V apart at ss. The buffer's pair and mirror are
-       now 2 um long, which leaves 1.2, 4.3 and 1.2 mV on the extracted
-       OTA.
-     - dc bench, row cm_gap; wake bench, rows wake and wake_fast.
+       finger by finger, and every whole-part bench now simulates the
+       extracted core (with its fingers merged, design note 22). On it
+       the OTA needs a CMC within 1.4, 5.6 and 2.0 mV of VBC at tt, ss and
+       ff (DC sweeps, against 1.4, 12.8 and 13.6 mV on the schematic); the
+       rest is the VBC buffer's systematic offset, because its pair works
+       at drain voltages 0.39 V apart at ss. A 2 um buffer left 4.3 mV
+       but slowed the wake, and 4 um broke a drawing rule, so the buffer
+       stays at 1 um and row cm_gap stays open. The slow wake had a third
+       cause (design note 23): the top and cascode bias lines slewed for
+       about 250 ns after power-down on 10 uA, and the replica had no top
+       current until they arrived. Those branches now carry 40 and 20 uA,
+       and the wake at ss on the extracted core fell from 0.98 to 0.66 us.
+     - dc bench, row cm_gap (open); wake bench, rows wake and
+       wake_fast.
 
 5 Review of the revised plan
 ============================

@@ -78,12 +78,30 @@ machine.
 3 Consequences
 ==============
 
-The dc record is 273 cycles with the wake and the sine record 272, so at
-9 to 11 s a cycle each takes 45 to 50 minutes on the schematic core. The dc
-and sine benches set minutes to 90. The stage-2 check under mismatch (two
-more dc runs at ss) would start only after every other run of the
-configuration has started and would end past an hour and a half, so it
-runs outside CI (make dc-mismatch).
+A 40-cycle stretch of the dc deck (the first 2.5 us, wake included) was
+timed alone on this machine on 20 December 2026, one ngspice thread, with
+``rusage all``. With the core's schematic it took 146, 161 and 137 s at tt,
+ss and ff (3.7, 4.0 and 3.4 s a cycle). Device evaluation took 72% of the
+time, over 4.5 Newton iterations a time point and 26% rejected time
+points; the clock generator, the 3-bit DAC logic and the eight latches
+held about 1000 of the modulator's 1027 transistors in the revision timed. Eight copies of a 20-cycle
+deck side by side took 1.33 times as long as one alone. The same 40 cycles
+at ss with method=gear took 1.44 times as long as with the default
+trapezoidal rule, so the default stays.
+
+With Magic's extraction of the core as written, finger by finger, the
+40 cycles at ss took 331 s (2.06 times the schematic), because the two OTAs
+grew from 49 to 368 transistors each. layout/merge.py merges the fingers
+(design note 22): the merged netlists have the schematic's transistor
+count and nets plus their wiring capacitors, and the OTA bench on them
+took 34 s and 0.55 GB against 167 s and 2.6 GB, with the same figures.
+With the merged core, full 273-cycle dc runs took 33 to 37 minutes of wall
+time at tt, ss and ff with seven to ten other ngspice runs on the machine.
+
+The whole-part configuration starts the dc and sine runs first, because
+the locked file lists their rows first. Row stage2_mismatch starts its two
+ss runs after every locked run has begun, so it ends last; the mismatch
+runs at tt and ff stay outside CI (make dc-mismatch).
 
 4 Full sign-off runs
 ====================

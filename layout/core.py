@@ -3,12 +3,13 @@
 # ------------------------------------------------------------------
 import argparse
 import importlib
+import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
 
-from layout import kit
+from layout import kit, merge
 
 CELLS = ("ota", "cmfb", "int1_sc")
 SPACING = 10.0
@@ -66,10 +67,24 @@ def plot(cell, path, width_px=900):
     plt.close(figure)
 
 
+def netlists(out):
+    """Magic's extraction of each leaf through signoff, with parallel fingers merged."""
+    result = subprocess.run(["signoff", "extract", "layout/extract.toml", *CELLS],
+                            cwd=kit.ROOT, capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        raise RuntimeError(f"signoff extract failed: {(result.stdout + result.stderr).strip()}")
+    for name in CELLS:
+        if merge.main([str(kit.ROOT / "build" / "extracted" / f"{name}.spice"),
+                       str(out / f"{name}.spice")]) != 0:
+            raise RuntimeError(f"merging the extracted {name} failed")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the first-integrator core")
     parser.add_argument("--out", default=str(kit.BUILD))
     parser.add_argument("--plot", help="PNG of the placed core")
+    parser.add_argument("--netlists", action="store_true",
+                        help="also extract each leaf and merge its fingers (layout/merge.py)")
     options = parser.parse_args()
     out = Path(options.out)
 
@@ -82,6 +97,8 @@ def main():
     print(f"core {x1 - x0:.1f} x {y1 - y0:.1f} um")
     if options.plot:
         plot(core, options.plot)
+    if options.netlists:
+        netlists(out)
 
 
 if __name__ == "__main__":

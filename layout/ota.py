@@ -411,15 +411,15 @@ def sink_bands():
 def bias_units():
     V, G = "VDDA", "VSS"
     pmos = [
-        Unit("xmpbt", PFET, 3.3, 1, [V, "VBT", V], ["VBT", "VBT"]),
-        Unit("xmpcq", PFET, 1.4, 1, [V, "NCP"], ["VCP"]),
-        Unit("xmpcp", PFET, 8, 0.5, ["NCP", "VCP"], ["VCP"]),
+        Unit("xmpbt", PFET, 3.3, 1, [V, "VBT"] * 4 + [V], ["VBT"] * 8),
+        Unit("xmpcq", PFET, 1.4, 1, ["NCP", V, "NCP"], ["VCP", "VCP"]),
+        Unit("xmpcp", PFET, 8, 0.5, ["VCP", "NCP", "VCP"], ["VCP", "VCP"]),
         Unit("xmdp12", PLVT, 1, 0.35, ["VBP", V, "VBT"], ["PDB", "PDB"]),
         Unit("xmdp3_xmip", PLVT, 1, 0.35, ["VCP", V, "PDB"], ["PDB", "PD"]),
     ]
     nmos = [
-        Unit("xmns12", NFET, 2, 0.5, ["VBP", G, "VBT"], ["IB", "IB"]),
-        Unit("xmns3_xmnb", NFET, 2, 0.5, ["VCP", G, "IB"], ["IB", "IB"]),
+        Unit("xmns12", NFET, 2, 0.5, ["VBP", G, "VBT", G, "VBT", G], ["IB"] * 5),
+        Unit("xmns3_xmnb", NFET, 2, 0.5, ["IB", G, "VCP", G], ["IB"] * 3),
         Unit("xmin", NFET, 0.5, 0.15, [G, "PDB"], ["PD"]),
         Unit("xmdn", NFET, 1, 0.15, [G, "IB"], ["PD"]),
         Unit("xmdk", NFET, 1, 0.15, [G, "CMC"], ["PD"]),

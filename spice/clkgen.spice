@@ -41,11 +41,12 @@ xp1b   P1  VSS VSS VDDD VDDD P1B  sky130_fd_sc_hd__inv_4
 xd1    n1  VSS VSS VDDD VDDD d1   sky130_fd_sc_hd__clkdlybuf4s50_1
 xp1d   d1  VSS VSS VDDD VDDD P1D  sky130_fd_sc_hd__buf_4
 xp1db  P1D VSS VSS VDDD VDDD P1DB sky130_fd_sc_hd__inv_4
-xf1a   P1D VSS VSS VDDD VDDD f1a  sky130_fd_sc_hd__clkdlybuf4s50_1
-xf1b   f1a VSS VSS VDDD VDDD f1b  sky130_fd_sc_hd__clkdlybuf4s50_1
-xf1c   f1b VSS VSS VDDD VDDD fb1  sky130_fd_sc_hd__clkdlybuf4s50_1
+xf1a   P1D VSS VSS VDDD VDDD fb1  sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * ---------------------------------------------------------------- phase 2 branch
+* P2 may rise one delay cell after P1D has fallen, which keeps the two
+* phases apart by construction and gives stage 2 the rest of the half
+* cycle to settle (three cells cost c about 0.1% at ss, design note 24).
 xn2    ckg fb1 PD VSS VSS VDDD VDDD n2 sky130_fd_sc_hd__nor3_1
 xp2    n2  VSS VSS VDDD VDDD P2   sky130_fd_sc_hd__buf_4
 xp2b   P2  VSS VSS VDDD VDDD P2B  sky130_fd_sc_hd__inv_4

@@ -15,12 +15,12 @@ XMNB    IB    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1 
 XMNS1   VBP   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1  ad=0.58     as=0.58     pd=4.58     ps=4.58      $ 10 uA for the tail gate
 XMPB    VBP   VBP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=6.4    l=1    nf=2  ad=0.928    as=1.856    pd=6.98     ps=13.96     $ two fingers of XMPT
 
-XMNS2   VBT   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1  ad=0.58     as=0.58     pd=4.58     ps=4.58      $ 10 uA for the top gate
-XMPBT   VBT   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=6.6    l=1    nf=2  ad=0.957    as=1.914    pd=7.16     ps=14.32     $ 10 uA at 1.5 uA/um, sets XMPTOP above half the tail
+XMNS2   VBT   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=8      l=0.5  nf=4  ad=1.16     as=1.74     pd=9.16     ps=13.74     $ 40 uA: slews the 2.6 pF of the top gates 1.25 V down from the rail in 80 ns after PD (10 uA took 320 ns)
+XMPBT   VBT   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=26.4   l=1    nf=8  ad=3.828    as=4.785    pd=28.72    ps=35.9      $ 40 uA at 1.5 uA/um, sets XMPTOP above half the tail
 
-XMNS3   VCP   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1  ad=0.58     as=0.58     pd=4.58     ps=4.58      $ 10 uA for the PMOS cascode gate
-XMPCQ   NCP   VCP   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=1.4    l=1    nf=1  ad=0.406    as=0.406    pd=3.38     ps=3.38      $ triode, gives XMPTOP 0.30 V of Vsd at ss 85 C (gm/gds 41)
-XMPCP   VCP   VCP   NCP   VDDA sky130_fd_pr__pfet_01v8     w=8      l=0.5  nf=1  ad=2.32     as=2.32     pd=16.58    ps=16.58     $ XMPC density at 10 uA
+XMNS3   VCP   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=4      l=0.5  nf=2  ad=0.58     as=1.16     pd=4.58     ps=9.16      $ 20 uA: slews the 1.2 pF of the cascode gates from the rail in 90 ns
+XMPCQ   NCP   VCP   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=2.8    l=1    nf=2  ad=0.406    as=0.812    pd=3.38     ps=6.76      $ triode, gives XMPTOP 0.30 V of Vsd at ss 85 C (gm/gds 41); twice the width at twice the current
+XMPCP   VCP   VCP   NCP   VDDA sky130_fd_pr__pfet_01v8     w=16     l=0.5  nf=2  ad=2.32     as=4.64     pd=16.58    ps=33.16     $ XMPC density at 20 uA
 
 * ------------------------------------------------------------------
 * Input pair and tail

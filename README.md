@@ -78,8 +78,12 @@ with the locked sevdel.limits.toml) runs every bench of the whole part,
 and signoff/core.toml (kind analog, with the locked core.limits.toml)
 checks the drawn first-integrator core (ota, cmfb and int1_sc) with the
 kit's DRC decks and LVS and runs the settle and ota benches on its
-extracted netlists. The benches of signoff/sevdel.toml still simulate the
-core's schematic (signoff/pending, sevdel-extracted-core).
+extracted netlists. The benches of signoff/sevdel.toml simulate the same
+extracted core, so both integrators run on the drawn OTA and CMFB and the
+first on the drawn capacitor array. The extracted netlists are Magic's,
+written by `signoff extract` (through layout/extract.toml) with the
+parallel fingers of each transistor merged by layout/merge.py, and signoff
+matches them against the schematic again before it simulates them.
 
 Kind models does not check that the corners are there, that the blocks are
 transistors, or that a figure comes from a simulation, so these hold by
@@ -106,10 +110,10 @@ Other targets are listed below.
 | Target | What it does |
 | --- | --- |
 | make tables | gm/ID, delay and latch tables from ngspice sweeps into build/tables, at tt, ss and ff |
-| make layout | the core's leaf GDS (ota, cmfb, int1_sc) and a plot into build/layout, with gdstk from Magic's device generators |
+| make layout | the core's leaf GDS (ota, cmfb, int1_sc) and a plot into build/layout, with gdstk from Magic's device generators, and their extracted netlists with merged fingers |
 | make wake CORNER=ff | wake bench: enable to settled bias, converting power, power-down current |
 | make dc, settle, settle2, dac3, ota, latch, start | one bench at CORNER |
-| make dc-mismatch CORNER=ss | the dc bench with two fixed-seed mismatch samples, outside CI (signoff/pending) |
+| make dc-mismatch CORNER=tt | the dc bench with two fixed-seed mismatch samples; CI runs them at ss (row stage2_mismatch), tt and ff run here (doc/corners.rst) |
 | make test | pytest of the measurement code and the logic replay |
 | make check | tables, tests and layout, then `signoff run` on every configuration in signoff/ |
 | make sndr | not built yet (signoff/pending) |
@@ -119,7 +123,7 @@ Other targets are listed below.
 | Folder | Contents |
 | --- | --- |
 | spice/ | one leaf block a file, and the upper levels int1, int2, mod and sevdel |
-| layout/ | the core's cells (ota.py, cmfb.py, int1_sc.py), their floorplan (core.py) and the kit primitives (kit.py) |
+| layout/ | the core's cells (ota.py, cmfb.py, int1_sc.py), their floorplan (core.py), the kit primitives (kit.py), the finger merge of the extraction (merge.py, extract.toml) |
 | benches/ | ngspice decks of the benches and the Icarus replay bench |
 | rtl/ | cancel.sv, the cancellation logic |
 | sevdel/ | measurements, tables and the dc command bench (Python) |

@@ -642,3 +642,48 @@ checked there.
 The string_inl and cap_ratio figures above are nominal values judged
 against the row's limit. The row itself holds five mismatch samples, which
 were not run.
+
+6 Stage 2 under mismatch
+========================
+
+Row stage2_mismatch holds the stage-2 check of the dc bench (every cycle
+of the 256-cycle record against the stage-2 equations and the flash
+thresholds) at zero on two fixed-seed mismatch samples at ss, in CI. The
+same two samples at tt and ff run outside CI, because six more 30-minute
+whole-modulator runs would take .ci/run past an hour. They were run on
+the circuit of commit 1fdb905, with the extracted core, on 20 December
+2026 with the command below (the nominal run that the command adds was
+stopped, because rows stage2 and dc_error run it in CI)::
+
+    signoff sim signoff/sevdel.toml dc --corner CORNER --samples 2 --out build/signoff/dc-mismatch-CORNER
+
+The table lists the figures of the two samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - stage2_errors
+     - Decoded error, % FS
+     - Worst wrong flash decision, mV
+     - rms of wrong decisions, mV
+     - cm_gap_mv
+   * - tt
+     - 0 and 0
+     - 0.088 to 0.245
+     - 17.0 to 26.5
+     - 6.9 to 11.6
+     - 8.3 to 25.0
+   * - ff
+     - 0 and 0
+     - 0.034 to 0.244
+     - 18.3 to 22.6
+     - 6.1 to 8.4
+     - 3.7 to 30.0
+
+Every cycle obeys the stage-2 equations in all four runs. The rms of the
+wrong flash decisions stays under the 15 mV budget of the architecture's
+section 4. The common-mode gap grows to 25 and 30 mV with mismatch, from
+the random offset of the VBC buffer and the replica, against 5 mV static
+in row cm_gap, which is judged on the nominal runs and is open
+(signoff/pending).

@@ -279,3 +279,18 @@ by about -1.2 mV, which helps ss and tt and breaks ff. The 2 um buffer
 would narrow the spread by about 2 mV, which still leaves ss near 5 mV.
 Row cm_gap stays open; a buffer whose pair and mirror see equal drain
 voltages at every corner is the fix still to be drawn.
+
+26 Runt P2 at power-down
+========================
+
+With P2 opened one delay cell after P1D (note 24), the whole-part CI run
+of commit 1fdb905 printed a shortest phase of 0.71 ns at tt and 0.85 ns
+at ff in the wake bench: a runt P2 at each power-down, and one at tt when
+the bench's first clock edges put the synchronizer into power-down. PD
+drives the power-down of every block and rose about 1 ns after the
+synchronized enable fell, later than P1D and the one delay cell opened
+the P2 gate. The P2 and strobe gates now take a light copy of PD from
+their own inv_1 (pdl). The wake bench then gave a shortest phase of
+28.86 ns at tt and 29.37 ns at ff, and row phase_width holds it at 20 ns
+at every corner. The extra inverter adds about 0.6 uA to the power-down
+current at ff (2.11 uA, limit 5 uA).

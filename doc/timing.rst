@@ -106,21 +106,21 @@ runs at tt and ff stay outside CI (make dc-mismatch).
 4 Full sign-off runs
 ====================
 
-A fresh-clone .ci/run of commit 35ecfb7 (20 December 2026, empty HOME,
-CI=true) built the tables in about 3 minutes, passed the 298 tests in
-27 s, drew the core, and ran signoff/core.toml to SIGNOFF PASS in
-14 minutes (its nine ota and nine settle runs on the extracted core took
-785 s). The whole-part run then simulated the extracted core in every
-bench. Its dc and sine runs were still going after 66 CPU-minutes and were
-ended at their 70-minute limit, and the two mismatch dc runs were stopped
-by hand, so the run gave no whole-modulator figure. The extracted core
-makes a whole-modulator cycle at least 40% slower than the schematic, so
-signoff/sevdel.toml simulates the schematic core again (signoff/pending,
-sevdel-extracted-core). The full .ci/run of the final commit is expected
-to take about 75 minutes (3 for the tables, 1 for the tests, 14 for the
-core and about 55 for the whole part), over the 60 minutes aimed at and
-inside CI's 120.
+A fresh-clone .ci/run of commit 1fdb905 (20 December 2026, 17:22 to
+18:13 UTC, empty HOME, CI=true, nothing else running on the 8-core
+machine) took 3073 s (51.2 minutes) and exited 0. The installs, the
+tables, the 307 tests, the layout and signoff/core.toml (SIGNOFF PASS; its
+18 spec runs on the merged extraction took 138 s) took about 4 minutes
+together, and signoff/sevdel.toml ended SIGNOFF OPEN after about 47
+minutes (spec 2795 s). In that run the four nominal whole-modulator runs
+started first and ended 33 to 37 minutes in, and the two mismatch dc runs
+of row stage2_mismatch started about 11 minutes in and ended last.
 
-An earlier attempt ran the two configurations side by side. Sixteen
-ngspice jobs of up to 2.4 GB each ran the 23 GB machine out of memory and
-the kernel killed five OTA runs, so the configurations now run in turn.
+An earlier fresh-clone run, of commit 35ecfb7, simulated the unmerged
+extracted core: its core configuration took 14 minutes (785 s for the
+nine ota and nine settle runs), and its dc and sine runs were ended at
+their 70-minute limit after 66 CPU-minutes. Before that, the two
+configurations ran side by side: sixteen ngspice jobs of up to 2.4 GB each
+ran the 23 GB machine out of memory and the kernel killed five OTA runs,
+so the configurations run in turn.
+

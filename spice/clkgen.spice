@@ -12,6 +12,11 @@ xckin   CLK  VSS VSS VDDD VDDD clkb  sky130_fd_sc_hd__clkinv_2
 xsync1  clkb EN    VSS VSS VDDD VDDD sync1 sky130_fd_sc_hd__dfxtp_1
 xsync2  clkb sync1 VSS VSS VDDD VDDD ens   sky130_fd_sc_hd__dfxtp_1
 xpd     ens  VSS VSS VDDD VDDD PD    sky130_fd_sc_hd__inv_2
+* A light copy of PD for the phase gates below. PD itself drives every
+* block's power-down and rises about 1 ns after ens falls, after P1D and one
+* delay cell have opened the P2 gate, which gave a 0.7 ns runt P2 at each
+* power-down at tt and ff.
+xpdl    ens  VSS VSS VDDD VDDD pdl   sky130_fd_sc_hd__inv_1
 xpdb    ens  VSS VSS VDDD VDDD PDB   sky130_fd_sc_hd__buf_2
 * bias runs from the raw EN at once and stops only after the synchronized EN
 xben    EN ens VSS VSS VDDD VDDD BEN sky130_fd_sc_hd__or2_1
@@ -47,7 +52,7 @@ xf1a   P1D VSS VSS VDDD VDDD fb1  sky130_fd_sc_hd__clkdlybuf4s50_1
 * P2 may rise one delay cell after P1D has fallen, which keeps the two
 * phases apart by construction and gives stage 2 the rest of the half
 * cycle to settle (three cells cost c about 0.1% at ss, design note 24).
-xn2    ckg fb1 PD VSS VSS VDDD VDDD n2 sky130_fd_sc_hd__nor3_1
+xn2    ckg fb1 pdl VSS VSS VDDD VDDD n2 sky130_fd_sc_hd__nor3_1
 xp2    n2  VSS VSS VDDD VDDD P2   sky130_fd_sc_hd__buf_4
 xp2b   P2  VSS VSS VDDD VDDD P2B  sky130_fd_sc_hd__inv_4
 xd2    n2  VSS VSS VDDD VDDD d2   sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -64,6 +69,6 @@ xf2e   f2d VSS VSS VDDD VDDD fb2  sky130_fd_sc_hd__clkdlybuf4s50_1
 * while a bottom plate is still on the reference (review R5), and it fires
 * well before P1, while I1 and the taps are quiet. The latches carry their
 * own strobe drivers, so this buffer sees only their inputs.
-xsn    P2 f2a PD VSS VSS VDDD VDDD sn sky130_fd_sc_hd__nor3_1
+xsn    P2 f2a pdl VSS VSS VDDD VDDD sn sky130_fd_sc_hd__nor3_1
 xstb   sn  VSS VSS VDDD VDDD STB  sky130_fd_sc_hd__buf_4
 .ends clkgen

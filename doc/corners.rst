@@ -681,7 +681,13 @@ The table lists the figures of the two samples at each corner.
      - 6.1 to 8.4
      - 3.7 to 30.0
 
-Every cycle obeys the stage-2 equations in all four runs. The rms of the
+In CI the two ss samples gave 0 and 0 in the run of commit 1fdb905. The
+run of commit 7592f45, whose one added inverter moved every later mismatch
+draw, gave 1 and 0: in its first sample one flash decision was 37.9 mV
+from its threshold, with the I2 common mode 30.5 mV above the taps'
+mid-point (design note 27); row stage2_mismatch is open.
+
+Every cycle obeys the stage-2 equations in all four runs at tt and ff. The rms of the
 wrong flash decisions stays under the 15 mV budget of the architecture's
 section 4. The common-mode gap grows to 25 and 30 mV with mismatch, from
 the random offset of the VBC buffer and the replica, against 5 mV static

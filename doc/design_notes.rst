@@ -294,3 +294,29 @@ their own inv_1 (pdl). The wake bench then gave a shortest phase of
 28.86 ns at tt and 29.37 ns at ff, and row phase_width holds it at 20 ns
 at every corner. The extra inverter adds about 0.6 uA to the power-down
 current at ff (2.11 uA, limit 5 uA).
+
+27 Stage 2 under mismatch at ss
+===============================
+
+The CI run of commit 7592f45 found one cycle in the first fixed-seed
+mismatch sample at ss whose flash decision was 37.9 mV from its threshold,
+past the 36 mV guard of the stage-2 check. That sample made 74 wrong flash
+decisions in 1799 at 18.3 mV rms, against the 15 mV budget of the
+architecture's section 4, and its I2 common mode sat 30.5 mV above the
+mid-point of TAP8 and TAP20 at every strobe (13.4 to 15.4 mV in the
+second sample). The two-pair latches move their outer thresholds by 0.6 to
+0.8 mV for each mV of that gap (review R10), so the random offset of the
+VBC buffer and the replica, not the flash itself, set the miss. The run of
+the previous commit drew other samples: adding one inverter to clkgen
+moved the mismatch draws of every device after it in the netlist, and its
+two ss samples, like the two at tt and two at ff run outside CI, gave 0.
+The fix is the same as for row cm_gap: a common-mode reference that holds
+I2 to the taps' mid-point without the buffer's offset. Row
+stage2_mismatch stays open until then.
+
+The same change moved the 256-cycle sine run at tt from 61.42 dB to
+51.80 dB (limit 50 dB). Its output words agree with the previous run for
+92 cycles and then differ, as two runs do once one flash decision near its
+threshold comes out the other way. Why the SNDR of the short record moved
+by 10 dB was not found before the run of record; the model of the next
+step judges SNDR on a 4096-cycle record.

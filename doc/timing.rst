@@ -116,6 +116,11 @@ minutes (spec 2795 s). In that run the four nominal whole-modulator runs
 started first and ended 33 to 37 minutes in, and the two mismatch dc runs
 of row stage2_mismatch started about 11 minutes in and ended last.
 
+The fresh-clone .ci/run of commit 7592f45 (18:19 to 19:10 UTC, same
+conditions) took 3034 s (50.6 minutes), with spec 2716 s in
+signoff/sevdel.toml, and exited 2: row stage2_mismatch failed in one
+sample (design note 27), which signoff/pending now lists.
+
 An earlier fresh-clone run, of commit 35ecfb7, simulated the unmerged
 extracted core: its core configuration took 14 minutes (785 s for the
 nine ota and nine settle runs), and its dc and sine runs were ended at

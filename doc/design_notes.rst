@@ -317,6 +317,10 @@ stage2_mismatch stays open until then.
 The same change moved the 256-cycle sine run at tt from 61.42 dB to
 51.80 dB (limit 50 dB). Its output words agree with the previous run for
 92 cycles and then differ, as two runs do once one flash decision near its
-threshold comes out the other way. Why the SNDR of the short record moved
-by 10 dB was not found before the run of record; the model of the next
-step judges SNDR on a 4096-cycle record.
+threshold comes out the other way. In a 256-point record the band holds
+bins 1 to 8, and beside the Hann window's signal bins only a few are left
+for the noise, which sevdel/spectrum.py scales up to the band: the noise
+power of the second run is nine times that of the first, most of it one
+bin (bin 7, 8 dB higher). The short record's SNDR therefore moves by this
+much between runs whose decisions differ; the model of the next step
+judges SNDR on a 4096-cycle record.

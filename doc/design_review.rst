@@ -233,6 +233,18 @@ them are listed below. Where a figure is given, the run is named.
        and the wake at ss on the extracted core fell from 0.98 to 0.66 us.
      - dc bench, row cm_gap (open); wake bench, rows wake and
        wake_fast.
+   * - D6
+     - Under mismatch at ss, one of two fixed-seed samples put the I2
+       common mode 30.5 mV above the taps' mid-point, and one flash
+       decision came out 37.9 mV from its threshold, past the stage-2
+       check's guard (CI run of 7592f45, design note 27).
+     - high
+     - Open. The gap comes from the random offset of the VBC buffer and
+       the replica, which the two-pair latches turn into threshold
+       shifts (R10). The fix is a common-mode reference that holds I2 to
+       the taps' mid-point without them, the same as for row cm_gap.
+     - dc bench under mismatch, row stage2_mismatch (open); make
+       dc-mismatch at tt and ff (doc/corners.rst).
 
 5 Review of the revised plan
 ============================

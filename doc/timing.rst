@@ -121,6 +121,12 @@ conditions) took 3034 s (50.6 minutes), with spec 2716 s in
 signoff/sevdel.toml, and exited 2: row stage2_mismatch failed in one
 sample (design note 27), which signoff/pending now lists.
 
+The fresh-clone .ci/run of commit 8168b9c, which lists that row as open
+(19:13 to 20:02 UTC, same conditions), took 2895 s (48.3 minutes) with
+spec 2628 s in signoff/sevdel.toml and 129 s in signoff/core.toml, and
+exited 0: SIGNOFF PASS for the core and SIGNOFF OPEN for the whole part,
+with every figure equal to those of the run of 7592f45.
+
 An earlier fresh-clone run, of commit 35ecfb7, simulated the unmerged
 extracted core: its core configuration took 14 minutes (785 s for the
 nine ota and nine settle runs), and its dc and sine runs were ended at

@@ -33,7 +33,10 @@ one order and needs no calibration.
 The figures below come from the fresh-clone .ci/run of commit 7592f45 on
 20 December 2026 (CI6 in doc/timing.rst). signoff/core.toml ended SIGNOFF
 PASS; signoff/sevdel.toml ended with row stage2_mismatch failing, which is
-now listed in signoff/pending (design note 27). Every whole-part bench
+now listed in signoff/pending (design note 27). The fresh-clone run of
+commit 8168b9c, which lists it, gave the same figures and exited 0 with
+SIGNOFF PASS for the core and SIGNOFF OPEN for the whole part (48.3
+minutes, doc/timing.rst). Every whole-part bench
 simulates the extracted core (ota, cmfb and int1_sc, fingers merged) with
 the other blocks on their schematics; the rows marked extracted are judged
 on the extracted core alone in signoff/core.toml. Each figure is the worst

@@ -65,23 +65,23 @@ ff corner, and the new crossings are ss_hv, ff_lv, ff_rchi and ss_rclo.
 
 The runs used a configuration of kind models with the six corners above,
 the specification's and the project's rows of these benches, and the
-benches and cells of the sign-off configuration unchanged. Every block was
-simulated on its schematic, as the schematics stood in the working tree
-that became commit a9d909f (the VBC buffer of the OTA was lengthened after
-these runs). The OTA's top and cascode bias branches were later given four
-and two times their current with their diodes widened in proportion, and
-P2 now starts two delay cells earlier (design notes 23 and 24); the bias
-levels are unchanged by construction, and the crossed-corner runs were not
-repeated on that revision. Each bench was run at each
-corner with the command below, on 20 December 2026 between 05:04 and
-05:32 UTC, two runs at a time::
+benches and cells of the sign-off configuration unchanged, so the core
+(ota, cmfb and int1_sc) is simulated on its merged extraction and the other
+blocks on their schematics. Each bench was run at each corner with the
+command below, two runs at a time::
 
-    signoff sim build/scratch/cross.toml BENCH --corner NAME --out build/scratch/cross_BENCH_NAME
+    signoff sim build/scratch/cross/cross.toml BENCH --corner NAME --out build/scratch/cross/run_BENCH_NAME
 
 The latch, string and caps runs add ``--samples 0``, so they are nominal runs
-without mismatch. The 48 runs all completed. The ota run at ss_rclo exited
-with 1 because a row was missed (section 4), and every other run exited
-with 0.
+without mismatch. All 48 runs were first made on 20 December 2026 between
+05:04 and 05:32 UTC, on the schematics of commit a9d909f, and made again
+on the circuit of this revision: start, latch, string, caps and dac3
+between 21:35 and 21:40 UTC (those blocks have not changed since), ota
+between 22:09 and 22:14 UTC after XMPCQ was narrowed (design note 30),
+and settle and settle2 between 22:53 and 23:12 UTC with the stage-2
+servo in place (design note 28). Section 3 gives the second set. Every
+run completed; the settle2 run at ss_hot exited with 1 because row
+settle2_c was missed there (section 4), and every other run exited with 0.
 
 3 Results
 =========
@@ -107,272 +107,272 @@ marked "no row" print a figure that no row judges. A temperature of
    * - ota.gain_db
      - -40 C
      - at least 60 dB
-     - 70.12
-     - 73.36
-     - 72.95
-     - 68.71
-     - 73.43
-     - 67.41
-     - met
-   * - ota.gain_db
-     - 27 C
-     - at least 60 dB
-     - 68.47
-     - 72.13
-     - 71.36
-     - 66.33
-     - 71.99
-     - 65.65
-     - met
-   * - ota.gain_db
-     - 85 C
-     - at least 60 dB
-     - 66.87
-     - 71.03
-     - 69.95
-     - 63.92
-     - 70.81
-     - 63.65
-     - met
-   * - ota.swing_gain_db
-     - -40 C
-     - at least 60 dB
-     - 65.97
-     - 69.63
-     - 71.96
-     - 66.69
-     - 72.71
-     - 59.12
-     - missed at ss_rclo
-   * - ota.swing_gain_db
-     - 27 C
-     - at least 60 dB
-     - 65.33
-     - 69.17
-     - 70.32
-     - 63.36
-     - 71.24
-     - 59.38
-     - missed at ss_rclo
-   * - ota.swing_gain_db
-     - 85 C
-     - at least 60 dB
-     - 63.13
-     - 68.65
-     - 68.84
-     - 61.46
-     - 70.02
-     - 57.86
-     - missed at ss_rclo
-   * - ota.pm_deg
-     - -40 C
-     - at least 60 deg
-     - 73.59
-     - 72.94
-     - 73.66
+     - 75.75
+     - 81.61
+     - 80.3
      - 74.2
-     - 74.01
-     - 73.29
+     - 81.32
+     - 70.93
      - met
-   * - ota.pm_deg
+   * - ota.gain_db
      - 27 C
-     - at least 60 deg
-     - 75.93
-     - 75.29
-     - 75.36
-     - 76.19
-     - 75.79
-     - 75.35
+     - at least 60 dB
+     - 73.18
+     - 79.39
+     - 77.69
+     - 70.69
+     - 79.11
+     - 68.64
      - met
-   * - ota.pm_deg
+   * - ota.gain_db
      - 85 C
-     - at least 60 deg
-     - 76.58
-     - 75.85
-     - 75.69
-     - 76.63
-     - 76.15
-     - 76.24
+     - at least 60 dB
+     - 69.69
+     - 77.23
+     - 75.15
+     - 66.31
+     - 77.09
+     - 64.95
      - met
-   * - ota.cm_pm_deg
+   * - ota.swing_gain_db
      - -40 C
-     - at least 45 deg
-     - 81.16
-     - 77.68
-     - 75.62
+     - at least 60 dB
+     - 70.63
      - 77.87
-     - 72.58
-     - 82.98
+     - 77.7
+     - 70.07
+     - 79.47
+     - 63.82
+     - met
+   * - ota.swing_gain_db
+     - 27 C
+     - at least 60 dB
+     - 68.22
+     - 76.01
+     - 74.65
+     - 66.92
+     - 77.24
+     - 62.71
+     - met
+   * - ota.swing_gain_db
+     - 85 C
+     - at least 60 dB
+     - 66.73
+     - 72.26
+     - 70.76
+     - 64.79
+     - 74.89
+     - 61.63
+     - met
+   * - ota.pm_deg
+     - -40 C
+     - at least 60 deg
+     - 71.05
+     - 70.12
+     - 70.97
+     - 71.68
+     - 70.94
+     - 71.06
+     - met
+   * - ota.pm_deg
+     - 27 C
+     - at least 60 deg
+     - 73.52
+     - 72.86
+     - 73.23
+     - 73.98
+     - 73.32
+     - 73.28
+     - met
+   * - ota.pm_deg
+     - 85 C
+     - at least 60 deg
+     - 74.83
+     - 73.66
+     - 73.95
+     - 75.46
+     - 74.07
+     - 74.73
+     - met
+   * - ota.cm_pm_deg
+     - -40 C
+     - at least 45 deg
+     - 84
+     - 81.03
+     - 81.29
+     - 83.64
+     - 79.04
+     - 86.09
      - met
    * - ota.cm_pm_deg
      - 27 C
      - at least 45 deg
-     - 79.43
-     - 76.99
-     - 76.09
-     - 77.97
-     - 72.84
-     - 82.26
+     - 83.13
+     - 80.89
+     - 81.48
+     - 83.43
+     - 78.83
+     - 86.03
      - met
    * - ota.cm_pm_deg
      - 85 C
      - at least 45 deg
+     - 83.39
+     - 80.93
+     - 81.71
+     - 84.14
      - 78.74
-     - 76.55
-     - 76.17
-     - 78.33
-     - 72.94
-     - 82.09
+     - 86.37
      - met
    * - settle.t_ns
      - -40 C
      - at most 25 ns
-     - 20.668
-     - 15.681
-     - 9.356
-     - 11.928
-     - 14.113
-     - 14.955
+     - 22.808
+     - 17.897
+     - 14.341
+     - 14.081
+     - 16.175
+     - 17.226
      - met
    * - settle.t_ns
      - 27 C
      - at most 25 ns
-     - 20.536
-     - 15.982
-     - 9.886
-     - 12.657
-     - 14.688
-     - 14.949
+     - 23.036
+     - 18.411
+     - 14.342
+     - 14.936
+     - 16.982
+     - 17.608
      - met
    * - settle.t_ns
      - 85 C
      - at most 25 ns
-     - 20.853
-     - 16.447
-     - 10.449
-     - 13.4
-     - 15.315
-     - 15.365
+     - 23.889
+     - 18.979
+     - 14.341
+     - 16.057
+     - 17.74
+     - 18.644
      - met
    * - settle.stb_gap_ns
      - -40 C
      - at least 0.2 ns
-     - 1.2243
-     - 0.7282
-     - 0.5355
-     - 0.8229
-     - 0.5349
-     - 1.2259
+     - 1.3277
+     - 0.7312
+     - 0.5425
+     - 0.8421
+     - 0.5427
+     - 1.3276
      - met
    * - settle.stb_gap_ns
      - 27 C
      - at least 0.2 ns
-     - 1.1382
-     - 0.749
-     - 0.5502
-     - 0.7956
-     - 0.5549
-     - 1.1391
+     - 1.1736
+     - 0.7342
+     - 0.5712
+     - 0.7976
+     - 0.5712
+     - 1.1737
      - met
    * - settle.stb_gap_ns
      - 85 C
      - at least 0.2 ns
-     - 1.1201
-     - 0.7421
-     - 0.5813
-     - 0.7798
-     - 0.5796
-     - 1.1313
+     - 1.1048
+     - 0.7745
+     - 0.5936
+     - 0.8212
+     - 0.5921
+     - 1.1049
      - met
    * - settle.step_error_pct
      - -40 C
      - no row
-     - 0.193
-     - 0.086
-     - 0.1929
-     - 0.0339
-     - 0.1939
-     - 0.0816
+     - 0.1556
+     - 0.2288
+     - 0.0516
+     - 0.1094
+     - 0.0473
+     - 0.0987
      - no row
    * - settle.step_error_pct
      - 27 C
      - no row
-     - 0.1385
-     - 0.0604
-     - 0.1547
-     - 0.1268
-     - 0.2093
-     - 0.0638
+     - 0.1073
+     - 0.0811
+     - 0.0056
+     - 0.0297
+     - 0.0104
+     - 0.0972
      - no row
    * - settle.step_error_pct
      - 85 C
      - no row
-     - 0.194
-     - 0.1579
-     - 0.1517
-     - 0.1611
-     - 0.1493
-     - 0.1118
+     - 0.2712
+     - 0.0144
+     - 0.0156
+     - 0.0765
+     - 0.0242
+     - 0.0563
      - no row
    * - settle2.c_error_pct
      - -40 C
      - at most 0.5 %
-     - 0.3495
-     - 0.0468
-     - 0.0264
-     - 0.0279
-     - 0.0138
-     - 0.115
-     - met
+     - 0.659
+     - 0.2878
+     - 0.3393
+     - 0.3728
+     - 0.2964
+     - 0.4807
+     - missed at ss_hot
    * - settle2.c_error_pct
      - 27 C
      - at most 0.5 %
-     - 0.2819
-     - 0.0265
-     - 0.0288
-     - 0.0331
-     - 0.025
-     - 0.076
-     - met
+     - 0.5898
+     - 0.3762
+     - 0.3427
+     - 0.3885
+     - 0.3123
+     - 0.4348
+     - missed at ss_hot
    * - settle2.c_error_pct
      - 85 C
      - at most 0.5 %
-     - 0.3244
-     - 0.0125
-     - 0.0241
-     - 0.0666
-     - 0.0493
-     - 0.1511
-     - met
+     - 0.6384
+     - 0.3843
+     - 0.36
+     - 0.458
+     - 0.3397
+     - 0.4932
+     - missed at ss_hot
    * - settle2.t_ns
      - -40 C
      - no row
-     - 22.133
-     - 17.157
-     - 11.699
-     - 14.288
-     - 17.318
-     - 17.125
+     - 23.361
+     - 18.005
+     - 12.234
+     - 15.136
+     - 17.592
+     - 18.479
      - no row
    * - settle2.t_ns
      - 27 C
      - no row
-     - 22.167
-     - 18.303
-     - 12.663
-     - 14.995
-     - 17.968
-     - 16.882
+     - 23.308
+     - 19.328
+     - 13.278
+     - 15.795
+     - 19.104
+     - 18.087
      - no row
    * - settle2.t_ns
      - 85 C
      - no row
-     - 22.458
-     - 19.189
-     - 13.346
-     - 15.564
-     - 18.961
-     - 17.27
+     - 23.644
+     - 20.018
+     - 14.035
+     - 16.605
+     - 19.607
+     - 18.422
      - no row
    * - start.t_us
      - -40 C
@@ -457,12 +457,12 @@ marked "no row" print a figure that no row judges. A temperature of
    * - caps.g1
      - corner
      - no row
-     - 0.5
-     - 0.5
-     - 0.5
-     - 0.5
-     - 0.5
-     - 0.5
+     - 0.49923
+     - 0.49923
+     - 0.49903
+     - 0.49903
+     - 0.49923
+     - 0.49903
      - no row
    * - caps.a
      - corner
@@ -497,20 +497,20 @@ marked "no row" print a figure that no row judges. A temperature of
    * - caps.ratio_error_pct
      - corner
      - at most 0.5 %
-     - 8e-05
-     - 0.00015
-     - 7e-05
-     - 2e-05
-     - 5e-05
-     - 0.00012
+     - 0.1536
+     - 0.15357
+     - 0.19465
+     - 0.19473
+     - 0.15362
+     - 0.19474
      - met
 
-Every row holds at every crossing except ota_swing_gain at ss_rclo. The
-narrowest margins elsewhere are the same row at ff_lv and 85 C (61.46 dB,
-also 1.62 V with low resistors) and settle2_c at ss_hot and -40 C (0.35%
-against 0.5%), which is the locked ss corner. The settling time is longest at
-ss_hot (20.85 ns at 85 C), and the strobe gap is shortest at ff_cold and
-ff_rchi (0.53 ns at -40 C).
+Every row holds at every crossing except settle2_c at ss_hot, which is the
+locked ss corner, where the row is open (section 4). The narrowest margins
+elsewhere are settle2_c at ss_rclo and 85 C (0.49% against 0.5%) and
+ota_swing_gain at ss_rclo and 85 C (61.63 dB against 60 dB). The settling
+time is longest at ss_hot (23.89 ns at 85 C), and the strobe gap is
+shortest at ff_cold and ff_rchi (0.54 ns at -40 C).
 
 The latch offset of a nominal run is zero within the 0.25 mV step of the
 ramp, because the latch is symmetric without mismatch. It shows that the
@@ -522,13 +522,23 @@ ss_rclo, is a full-scale shrink of 0.67%, inside the 0.7% that the
 disconnect switches are allowed in the architecture's budgets (Sevdel
 Architecture, section 4).
 
-4 Missed row
-============
+4 Rows missed
+=============
+
+Row settle2_c (c within 0.5%) is missed at ss_hot, which is the locked ss
+corner, and nowhere else; it is open at the locked corners and listed in
+signoff/pending with its recorded attempts (design note 24), so the
+crossings add no new case. ss_rclo holds it by 0.01%.
 
 The OTA gain with the outputs at 0.9 +/- 0.25 V a side (row ota_swing_gain,
-at least 60 dB) is missed at ss_rclo at all three temperatures: 59.12 dB at
--40 C, 59.38 dB at 27 C and 57.86 dB at 85 C. The balanced DC gain at the
-same corner is 63.65 to 67.41 dB and holds its row.
+at least 60 dB) was missed at ss_rclo in both earlier sets of runs. In the
+first runs, on the schematic OTA, it gave 59.12 dB at -40 C, 59.38 dB at
+27 C and 57.86 dB at 85 C. At the start of this revision, on the extracted
+OTA (21:09 to 21:14 UTC), it gave 62.81, 60.56 and 58.93 dB. The balanced
+DC gain at the same corner held its row in both. With XMPCQ narrowed from
+2.8 to 0.84 um (design note 30) the row holds at every crossing, with
+61.63 dB at ss_rclo and 85 C the lowest, and the case is closed. The
+analysis below is that of the first runs.
 
 Operating points of the swing copy of the OTA (XOP in the ota bench, with
 OUTP near 1.12 V and OUTN near 0.62 V) were taken at -40 C and 85 C at
@@ -649,15 +659,21 @@ were not run.
 Row stage2_mismatch holds the stage-2 check of the dc bench (every cycle
 of the 256-cycle record against the stage-2 equations and the flash
 thresholds) at zero on two fixed-seed mismatch samples at ss, in CI. The
-same two samples at tt and ff run outside CI, because six more 30-minute
-whole-modulator runs would take .ci/run past an hour. They were run on
-the circuit of commit 1fdb905, with the extracted core, on 20 December
-2026 with the command below (the nominal run that the command adds was
-stopped, because rows stage2 and dc_error run it in CI)::
+same two samples at tt and ff run outside CI, because four more 40-minute
+whole-modulator runs would take .ci/run past an hour. On the circuit of
+this revision, with the stage-2 servo (design note 28) and the extracted
+core, they were run on 20 December 2026 between 23:00 and 23:57 UTC with
+the command below (the nominal run that the command adds was stopped,
+because rows stage2 and dc_error run it in CI); the ss samples are those
+of the design run of note 28 (22:53 to 23:46 UTC)::
 
     signoff sim signoff/sevdel.toml dc --corner CORNER --samples 2 --out build/signoff/dc-mismatch-CORNER
 
-The table lists the figures of the two samples at each corner.
+The table lists the figures of the two samples at each corner. The
+largest common-mode gaps are those of the first cycles of the record,
+while the servo is still removing the replica's offset, except in the
+second ss sample, where the servo reaches the end of its range and the
+gap stays near 26 mV (signoff/pending, servo-range-ss).
 
 .. list-table::
    :header-rows: 1
@@ -670,26 +686,28 @@ The table lists the figures of the two samples at each corner.
      - cm_gap_mv
    * - tt
      - 0 and 0
-     - 0.088 to 0.245
-     - 17.0 to 26.5
-     - 6.9 to 11.6
-     - 8.3 to 25.0
+     - 0.365 to 0.421
+     - 11.4 to 13.9
+     - 5.9 to 6.8
+     - 5.2 to 28.9
+   * - ss
+     - 0 and 0
+     - 0.462 to 0.463
+     - 15.4 to 23.9
+     - 7.6 to 11.7
+     - 5.2 to 32.5
    * - ff
      - 0 and 0
-     - 0.034 to 0.244
-     - 18.3 to 22.6
-     - 6.1 to 8.4
-     - 3.7 to 30.0
+     - 0.256 to 0.533
+     - 12.1 to 14.9
+     - 5.6 to 6.5
+     - 7.3 to 15.7
 
-In CI the two ss samples gave 0 and 0 in the run of commit 1fdb905. The
-run of commit 7592f45, whose one added inverter moved every later mismatch
-draw, gave 1 and 0: in its first sample one flash decision was 37.9 mV
-from its threshold, with the I2 common mode 30.5 mV above the taps'
-mid-point (design note 27); row stage2_mismatch is open.
-
-Every cycle obeys the stage-2 equations in all four runs at tt and ff. The rms of the
-wrong flash decisions stays under the 15 mV budget of the architecture's
-section 4. The common-mode gap grows to 25 and 30 mV with mismatch, from
-the random offset of the VBC buffer and the replica, against 5 mV static
-in row cm_gap, which is judged on the nominal runs and is open
-(signoff/pending).
+Before the servo, on the circuit of commit 1fdb905, the tt and ff samples
+also gave 0 and 0, with wrong decisions of up to 26.5 mV and gaps of up to
+30 mV. The run of commit 7592f45, whose one added inverter moved every
+later mismatch draw, gave 1 and 0 at ss: in its first sample one flash
+decision was 37.9 mV from its threshold, with the I2 common mode 30.5 mV
+above the taps' mid-point (design note 27). The servo is the last block of
+the netlist, so adding it left those draws unchanged, and the same samples
+now give 0 and 0.

@@ -1,6 +1,6 @@
-================================================
+==================================================
 Sevdel 1-1 dual-quantization delta-sigma modulator
-================================================
+==================================================
 
 1 Description
 =============
@@ -111,6 +111,14 @@ charge. The OTA's top and cascode gate lines, pulled to VDDA in power-down,
 are brought down by 40 and 20 uA branches, so they and the replica that
 makes VBC have settled before RST falls.
 
+The CMFB of stage 2 takes its reference VCMR from cmservo instead of VCM.
+The servo compares the I2 common mode with TAP14, the mid-point of the
+flash taps, in the part of P2 that ends at the strobe, and moves VCMR until
+the two agree, so the flash thresholds do not move with the offset of the
+OTA's replica and VBC buffer. It is held at its balance, with VCMR at VCM,
+from EN until six P1 edges after RST falls, when the CMFB has brought the
+I2 common mode in from its precharge level.
+
 4 Characteristics
 =================
 
@@ -157,6 +165,9 @@ The leaf blocks are listed below.
    * - clkgen
      - spice/clkgen.spice
      - enable synchronizer, non-overlapping phases, strobe, wake count
+   * - cmservo
+     - spice/cmservo.spice
+     - stage-2 common-mode servo: I2 common mode against TAP14, integrated in late P2, moves the CMFB reference VCMR of stage 2 (about 20 uA at tt)
 
 6 Core layout
 =============

@@ -66,7 +66,7 @@ The first start-up pull-up was stronger than the device that turns it off,
 so the start-up oscillated at -40 C. XMS2 was widened to W 4 um, L 0.5 um.
 
 8 Wake-up over 1 us at ss
-========================
+=========================
 
 The wake bench gave 1.0085 us at ss. VBC was the drain of the 1/28 replica,
 which charged from 0 V with 2 to 3 uA, so it was still 0.26 V short when RST
@@ -324,3 +324,115 @@ power of the second run is nine times that of the first, most of it one
 bin (bin 7, 8 dB higher). The short record's SNDR therefore moves by this
 much between runs whose decisions differ; the model of the next step
 judges SNDR on a 4096-cycle record.
+
+28 Stage-2 common-mode servo
+============================
+
+The stage-2 CMFB sets the I2 common mode to its reference plus the error
+of the OTA's 1/28 replica and VBC buffer, one for one, and under mismatch
+that error put I2 30.5 mV above the taps in the failing sample of note 27.
+spice/cmservo.spice now gives the stage-2 CMFB its reference VCMR in place
+of VCM. A differential-difference stage compares I2P and I2N each with
+TAP14 (through a 95 kohm, 0.29 pF filter that keeps its gate kick off the
+tap) and integrates the common-mode error on 3.2 pF; a second stage turns
+that voltage into a current through 11 kohm from VCM, so VCMR moves by up
+to 90 mV either way and the integrating node carries no load. The servo
+is the last block of the core netlist, so every earlier mismatch draw is
+unchanged and the samples of note 27 are the same draws.
+
+Design runs of the servo alone with an ideal unity plant closing its loop
+(scratch decks in build/scratch/srv, 12 to 24 fixed seeds at tt 27 C,
+ss -40 C 1.62 V and ff 85 C 1.98 V; not a bench of the product): its
+offset was 4 to 5 mV sigma with 1 x 4 um input gates and a 1 x 8 um
+pfet_01v8 mirror, which needed 1.2 V of gate drive at ss and left the
+input pairs in triode. An lvt mirror with an NMOS second stage against VCM
+left the two drains of stage 1 up to 0.4 V apart and gave -2 to +3 mV of
+systematic offset; the second stage now compares Y with X, which removed
+it. With 2 x 4 um input gates and an 8 x 8 um lvt mirror the offset is
+1.7 to 2.0 mV sigma (24 seeds), and 3 x 6 um gates gave 1.4 to 1.5 mV but
+made c 0.03% shorter at ss in settle2 through their gate load, so the
+2 x 4 um gates were kept.
+
+The servo holds the cycle mean of the I2 common mode at TAP14; the CMFB's
+share ripple leaves I2 4 to 5 mV higher in P1 than in P2, so at the strobe,
+at the end of P2, the gap to the taps is a few mV below that mean. While
+the servo is held, VCMR sits at VCM, and the CMFB brings I2 in from its
+precharge level as before; the servo then removes the replica's offset.
+Whole-part dc runs on the extracted core (signoff sim, 20 December 2026,
+22:53 to 23:46 UTC) gave the figures below, against those of the CI run of
+commit 8168b9c without the servo:
+
+- tt: cm_gap 3.36 mV (1.30), stage2 0, worst wrong flash decision 4.3 mV.
+- ss: cm_gap 3.02 mV (6.29), stage2 0, VCMR 7.7 mV below VCM.
+- ff: cm_gap 5.05 mV (5.05), stage2 0: at ff the replica's offset is
+  under 1 mV and the gap is the share ripple and its change with the code
+  (-2.9 to -5.1 mV over the record), which a servo of the cycle mean does
+  not remove; row cm_gap stays open.
+- ss, the two fixed-seed mismatch samples of row stage2_mismatch: stage2 0
+  and 0 (1 and 0 before), worst wrong flash decision 15.4 and 23.9 mV
+  (37.9 mV before), rms 7.6 and 11.7 mV (18.3 mV before). In sample 1
+  the servo moved VCMR by -28.5 mV and left I2 2.6 mV below the taps. In
+  sample 2 the replica needs VCMR about 50 mV above VCM, and the servo
+  stopped at +23 mV, the end of its range at ss, where its second stage
+  runs out of tail headroom with X near 0.6 V and IB at 7 uA: I2 stayed
+  26 mV below the taps, which the flash tolerated. A wider second-stage
+  pair and a larger R0 give more range (a DC run of the servo alone at ss
+  with 10 uA of IB:
+  +45 mV as drawn, +59 mV with 8 um pair gates, +68 mV with 16 kohm too)
+  but also more loop gain, and they were not run in the whole part; the
+  item is listed in signoff/pending.
+- Wake bench (signoff sim, 23:49 to 23:58 UTC; ss at 22:53): wake 0.327,
+  0.680 and 0.242 us at tt, ss and ff (0.666 us at ss before); power
+  3.03 mW at tt (2.99 mW before), the servo drawing about 20 uA;
+  power-down current 0.85, 0.66 and 2.46 uA (2.11 uA at ff before).
+- settle2 at ss: c 0.59 to 0.66% short, with the servo's input gates on
+  I2 and the narrower XMPCQ of note 30 (0.68% before).
+
+29 Servo design failures
+========================
+
+Each of these was found in a whole-part run at ss or ff and is mended in
+spice/cmservo.spice:
+
+- Wind-up at wake: released when RST fell, the servo integrated the
+  200 mV that the CMFB still had to remove after the precharge, and the
+  I2 common mode undershot by 36 mV and took 1.54 us to settle (wake
+  bench, ss). HOLD now ties the integrator to its balance until six P1
+  edges after RST.
+- Integrator held at VDDA in power-down: the 8 uA of the input tails
+  brought 3.2 pF down too slowly, and the wake at ss took 1.81 us.
+- Integrator held at VSS in power-down: the input pairs then conduct
+  backwards from the I2 outputs, and the power-down current was 21 uA.
+- Integrator pulled to VDDA by a switch: the charge showed as 4.5 uA in
+  the wake bench's power-down window. It now keeps its charge in
+  power-down, and a weak sink during RST brings it below its balance
+  whatever level it drifted to.
+- Integration gated to the end of P2: meant to hold the I2 common mode at
+  the strobe rather than over the whole cycle, it tied the stage-1 output
+  to the mirror node X in P1, and X, which the second stage compares
+  against, then moved with the P1 error. The servo held about the cycle
+  mean anyway, converged over more than 10 us in one mismatch sample at
+  ss, and left a gap of 61.8 mV at the start of that record. The gating
+  was removed.
+- 45 kohm from VCM to VCMR: the CMFB's refresh charge moved VCMR by 16 to
+  21 mV while the servo was held (tt and ff). The second stage now runs
+  8 uA through 11 kohm.
+
+30 Swing gain at ss with low resistors
+======================================
+
+At the crossed corner ss_rclo (ss transistors, low resistors and
+capacitors, 1.62 V) the OTA missed row ota_swing_gain (doc/corners.rst).
+The cascode gate line VCP is set by XMPCQ, a triode device, under the
+XMPCP diode. A narrower XMPCQ lowers VCP and gives the top sources more
+drain voltage. The swing gain of the schematic OTA at ss_rclo and 85 C
+was 57.34 dB with XMPCQ 2.8 um wide (the drawn size), 54.87 dB at 4.2 um,
+58.23 dB at 2.1 um, 58.62 dB at 1.6 um, 58.92 dB at 1.2 um and 59.21 dB
+at 0.84 um, the narrowest the kit draws with two fingers, and at ss_hot
+it rose from 62.72 to 65.48 dB (ota bench, build/scratch/cross/o_v*,
+20 December 2026). XMPCQ is now 0.84 um in ota.spice and in the drawn OTA
+(layout/ota.py). On the extracted OTA the swing gain at ss_rclo is 63.82,
+62.71 and 61.63 dB at -40, 27 and 85 C (58.93 dB at 85 C before), the
+DC gain at ss 85 C rose from 66.42 to 69.69 dB, and signoff/core.toml
+passes with DRC clean, LVS matched and the settling time at ss 85 C at
+23.82 ns (23.16 ns before; limit 25 ns).

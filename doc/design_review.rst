@@ -120,8 +120,8 @@ The cases of the second review are listed below, with what was found.
        latch's dummy devices now cancel (doc/design_notes.rst).
      - project row stage2 (dc.stage2_errors = 0) at every corner;
        tests/test_modulator_posts.py plants a stuck T4 and expects the
-       check to fail. The row is not met yet (11 to 40 of 256 cycles) and
-       stands in signoff/pending.
+       check to fail. The first cut missed it (11 to 40 of 256 cycles); it
+       is met at tt, ss and ff since the third review (D1 to D3).
    * - C2
      - OTA gain and phase margin are judged on the schematic only, while
        the drawn core is signed off on its settling row.
@@ -129,8 +129,8 @@ The cases of the second review are listed below, with what was found.
      - The core (ota, cmfb, int1_sc) is drawn by layout/core.py. The
        analog configuration signoff/core.toml runs the ota and settle
        benches on its extracted netlists. The whole-part benches of
-       signoff/sevdel.toml still simulate the core's schematic, because
-       on the extracted core a dc run passed its time limit (pending).
+       signoff/sevdel.toml simulate the same extraction with its fingers
+       merged (design note 22).
      - rows settle, ota_gain, ota_pm and ota_cm_pm of signoff/core.toml at
        nine points; the planted layout fault cf1_unit_swapped.
    * - C3
@@ -226,12 +226,17 @@ them are listed below. Where a figure is given, the run is named.
        rest is the VBC buffer's systematic offset, because its pair works
        at drain voltages 0.39 V apart at ss. A 2 um buffer left 4.3 mV
        but slowed the wake, and 4 um broke a drawing rule, so the buffer
-       stays at 1 um and row cm_gap stays open. The slow wake had a third
+       stays at 1 um. The slow wake had a third
        cause (design note 23): the top and cascode bias lines slewed for
        about 250 ns after power-down on 10 uA, and the replica had no top
        current until they arrived. Those branches now carry 40 and 20 uA,
        and the wake at ss on the extracted core fell from 0.98 to 0.66 us.
-     - dc bench, row cm_gap (open); wake bench, rows wake and
+       The stage-2 servo of D6 now takes the buffer's offset out of the
+       I2 common mode: cm_gap is 3.36, 3.02 and 5.05 mV at tt, ss and ff
+       (design note 28). At ff what is left is the CMFB's share ripple
+       between the cycle mean that the servo holds and the strobe, so row
+       cm_gap stays open there by 0.05 mV. The wake at ss is 0.68 us.
+     - dc bench, row cm_gap (open at ff); wake bench, rows wake and
        wake_fast.
    * - D6
      - Under mismatch at ss, one of two fixed-seed samples put the I2
@@ -239,12 +244,19 @@ them are listed below. Where a figure is given, the run is named.
        decision came out 37.9 mV from its threshold, past the stage-2
        check's guard (CI run of 7592f45, design note 27).
      - high
-     - Open. The gap comes from the random offset of the VBC buffer and
-       the replica, which the two-pair latches turn into threshold
-       shifts (R10). The fix is a common-mode reference that holds I2 to
-       the taps' mid-point without them, the same as for row cm_gap.
-     - dc bench under mismatch, row stage2_mismatch (open); make
-       dc-mismatch at tt and ff (doc/corners.rst).
+     - The gap came from the random offset of the replica and the VBC
+       buffer, which the two-pair latches turn into threshold shifts
+       (R10). spice/cmservo.spice now sets the reference of the stage-2
+       CMFB: it compares the I2 common mode with TAP14 and moves VCMR
+       until they agree (design notes 28 and 29). The servo is the last
+       block of the netlist, so the mismatch draws of the earlier blocks
+       are those of the failing run. The two ss samples now give 0 and 0,
+       with the worst wrong decision 23.9 mV and 11.7 mV rms. In the second
+       sample the servo reaches the end of its range at ss and leaves I2
+       26 mV below the taps; that is listed in signoff/pending
+       (servo-range-ss).
+     - dc bench under mismatch, row stage2_mismatch; make dc-mismatch at
+       tt and ff (doc/corners.rst).
 
 5 Review of the revised plan
 ============================

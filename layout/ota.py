@@ -412,7 +412,7 @@ def bias_units():
     V, G = "VDDA", "VSS"
     pmos = [
         Unit("xmpbt", PFET, 3.3, 1, [V, "VBT"] * 4 + [V], ["VBT"] * 8),
-        Unit("xmpcq", PFET, 1.4, 1, ["NCP", V, "NCP"], ["VCP", "VCP"]),
+        Unit("xmpcq", PFET, 0.42, 1, ["NCP", V, "NCP"], ["VCP", "VCP"]),
         Unit("xmpcp", PFET, 8, 0.5, ["VCP", "NCP", "VCP"], ["VCP", "VCP"]),
         Unit("xmdp12", PLVT, 1, 0.35, ["VBP", V, "VBT"], ["PDB", "PDB"]),
         Unit("xmdp3_xmip", PLVT, 1, 0.35, ["VCP", V, "PDB"], ["PDB", "PD"]),

@@ -21,7 +21,7 @@ xq1   VDDD VSS stb i1p i1n tap14 tap14 Y1 y1b latch
 xdac1 VDDD VSS Y1 y1b p2d d1p d1pb d1n d1nb dac1
 
 * ---------------------------------------------------------------- stage 2
-xint2 VDDA VSS IB2 pd i1p i1n tap0 tap28 d2p d2n VCM VCMI i2p i2n
+xint2 VDDA VSS IB2 pd i1p i1n tap0 tap28 d2p d2n VCM VCMI vcmr i2p i2n
 +     d1p d1pb d1n d1nb p1 p1b p1d p1db p2 p2b p2d p2db rst rstb int2
 * flash latch k compares I2 against TAP(6+2k) - TAP(22-2k) = (k-4)/7 of the reference
 xq21  VDDD VSS stb i2p i2n tap8  tap20 T1 t1b latch
@@ -32,6 +32,10 @@ xq25  VDDD VSS stb i2p i2n tap16 tap12 T5 t5b latch
 xq26  VDDD VSS stb i2p i2n tap18 tap10 T6 t6b latch
 xq27  VDDD VSS stb i2p i2n tap20 tap8  T7 t7b latch
 xdac3 VDDD VSS T1 T2 T3 T4 T5 T6 T7 p1d p2d tap0 tap4 tap8 tap12 tap16 tap20 tap24 tap28 d2p d2n dac3
+* the CMFB reference of stage 2, servoed so that the I2 common mode sits at
+* the taps' mid-point whatever the replica's mismatch; last in the core so
+* that its mismatch draws follow every other block's
+xsrv  VDDA VDDD VSS IB2 pdb p1 rst rstb i2p i2n tap14 VCM vcmr cmservo
 
 * ---------------------------------------------------------------- wiring estimates
 cwi1p i1p VSS 20f

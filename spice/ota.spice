@@ -19,7 +19,7 @@ XMNS2   VBT   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=8      l=0.5  nf=4 
 XMPBT   VBT   VBT   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=26.4   l=1    nf=8  ad=3.828    as=4.785    pd=28.72    ps=35.9      $ 40 uA at 1.5 uA/um, sets XMPTOP above half the tail
 
 XMNS3   VCP   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=4      l=0.5  nf=2  ad=0.58     as=1.16     pd=4.58     ps=9.16      $ 20 uA: slews the 1.2 pF of the cascode gates from the rail in 90 ns
-XMPCQ   NCP   VCP   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=2.8    l=1    nf=2  ad=0.406    as=0.812    pd=3.38     ps=6.76      $ triode, gives XMPTOP 0.30 V of Vsd at ss 85 C (gm/gds 41); twice the width at twice the current
+XMPCQ   NCP   VCP   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=0.84   l=1    nf=2  ad=0.122    as=0.244    pd=1.42     ps=2.84      $ triode at the narrowest width: VCP low enough that XMPTOP keeps its Vsd at ss, 1.62 V, 85 C with low resistors (2.8 um lost 1.9 dB of swing gain there)
 XMPCP   VCP   VCP   NCP   VDDA sky130_fd_pr__pfet_01v8     w=16     l=0.5  nf=2  ad=2.32     as=4.64     pd=16.58    ps=33.16     $ XMPC density at 20 uA
 
 * ------------------------------------------------------------------

@@ -26,6 +26,7 @@ one order and needs no calibration.
               |     |            +---- dac3 <-- TAP0,4..28 -- string (28 x res_high_po) <-- REFP,REFN
               +-----+-------------------------- TAP0,TAP28 ----+
  CLK,EN -> clkgen -> P1 P1D P2 P2D STB PD RST (and complements)     bias -> IB1 IB2 VCMI
+ I2, TAP14 -> cmservo -> VCMR, the reference of the stage-2 CMFB
 ```
 
 ## Results

@@ -135,3 +135,12 @@ configurations ran side by side: sixteen ngspice jobs of up to 2.4 GB each
 ran the 23 GB machine out of memory and the kernel killed five OTA runs,
 so the configurations run in turn.
 
+The fresh-clone .ci/run of commit 306008f, which adds the stage-2 servo
+and the narrower XMPCQ (CI9; 21 December 2026, 00:05 to 00:57 UTC, empty
+HOME, CI=true), took 3105 s (51.8 minutes) and exited 0: SIGNOFF PASS for
+the core (its spec runs 166 s) and SIGNOFF OPEN for the whole part (spec
+2841 s). One niced design run of the dc deck (build/signoff/g-dc-ss) shared
+the machine during it. Before it, two .ci/run were started by mistake in
+one folder, /work/ci8, which was cloned again under the first; both were
+stopped after about 12 minutes and their log was not used.
+

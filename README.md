@@ -31,14 +31,11 @@ one order and needs no calibration.
 
 ## Results
 
-The figures below come from the fresh-clone .ci/run of commit 7592f45 on
-20 December 2026 (CI6 in doc/timing.rst). signoff/core.toml ended SIGNOFF
-PASS; signoff/sevdel.toml ended with row stage2_mismatch failing, which is
-now listed in signoff/pending (design note 27). The fresh-clone run of
-commit 8168b9c, which lists it, gave the same figures and exited 0 with
-SIGNOFF PASS for the core and SIGNOFF OPEN for the whole part (48.3
-minutes, doc/timing.rst). Every whole-part bench
-simulates the extracted core (ota, cmfb and int1_sc, fingers merged) with
+The figures below come from the fresh-clone .ci/run of commit 306008f on
+21 December 2026 (CI9 in doc/timing.rst, 51.8 minutes, exit 0).
+signoff/core.toml ended SIGNOFF PASS, and signoff/sevdel.toml ended
+SIGNOFF OPEN with only the rows of signoff/pending failing. Every
+whole-part bench simulates the extracted core (ota, cmfb and int1_sc, fingers merged) with
 the other blocks on their schematics; the rows marked extracted are judged
 on the extracted core alone in signoff/core.toml. Each figure is the worst
 over the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C), the
@@ -47,30 +44,30 @@ temperatures and the mismatch samples that the row names.
 | Row | Limit | Result | Worst at | Source |
 | --- | --- | --- | --- | --- |
 | SNDR at -6 dBFS, 4096 cycles | >= 56 dB | not built | | model |
-| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.079% | tt | extracted core |
-| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 51.80 dB (61.42 dB in the run of 1fdb905, design note 27) | tt | extracted core |
-| First-integrator settling to 0.5% | <= 25 ns | 23.16 ns | ss 85 C | extracted |
-| OTA DC gain | >= 60 dB | 66.42 dB | ss 85 C | extracted |
-| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 70.24 deg | tt -40 C | extracted |
-| OTA common-mode loop phase margin | >= 45 deg | 81.63 deg | ff 85 C | extracted |
+| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.036% | ss | extracted core |
+| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 60.42 dB (51.80 dB in the run of 8168b9c, design note 27) | tt | extracted core |
+| First-integrator settling to 0.5% | <= 25 ns | 23.89 ns | ss 85 C | extracted |
+| OTA DC gain | >= 60 dB | 69.69 dB | ss 85 C | extracted |
+| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 70.61 deg | tt -40 C | extracted |
+| OTA common-mode loop phase margin | >= 45 deg | 81.29 deg | ff -40 C | extracted |
 | Core DRC (KLayout and Magic), LVS | 0, match | 0, match | ota, cmfb, int1_sc | extracted |
-| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 6.7 mV) | ss | extracted core |
-| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 1 (open) | ss sample 1 | extracted core |
+| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 5.4 mV) | ff | extracted core |
+| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 23.9 mV, 11.7 mV rms) | ss sample 2 | extracted core |
 | 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic |
-| Stage-2 coefficient c | <= 0.5% | 0.68% (open) | ss -40 C | extracted core |
-| I2 common mode against the taps' mid-point | <= 5 mV | 6.31 mV (open) | ss | extracted core |
+| Stage-2 coefficient c | <= 0.5% | 0.66% (open) | ss -40 C | extracted core |
+| I2 common mode against the taps' mid-point | <= 5 mV | 5.05 mV (open) | ff | extracted core |
 | Strobe after the P2D fall | >= 0.2 ns | 0.54 ns | ff -40 C | extracted core |
-| Shortest P1 or P2 pulse | >= 20 ns | 27.40 ns | ss | extracted core |
+| Shortest P1 or P2 pulse | >= 20 ns | 27.32 ns | ss | extracted core |
 | Latch offset sigma, 30 samples | <= 15 mV | 7.70 mV (7.35 ss, 7.74 ff) | tt | schematic |
 | Flash static error, rms, 3 samples | <= 15 mV | 9.96 mV | tt | schematic |
 | String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic |
 | Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic |
-| Wake-up from EN | <= 1 us | 0.666 us | ss | extracted core |
-| Wake-up, stretch | <= 0.5 us | 0.666 us (missed, stretch) | ss | extracted core |
-| Supply power | <= 5 mW | 2.99 mW | tt | extracted core |
-| Power-down current | <= 5 uA | 2.11 uA | ff | extracted core |
+| Wake-up from EN | <= 1 us | 0.680 us | ss | extracted core |
+| Wake-up, stretch | <= 0.5 us | 0.680 us (missed, stretch) | ss | extracted core |
+| Supply power | <= 5 mW | 3.03 mW | tt | extracted core |
+| Power-down current | <= 5 uA | 2.46 uA | ff | extracted core |
 | Bias start-up after a supply ramp | <= 1 us | 0.008 us | ss -40 C | schematic |
-| OTA gain over a 0.25 V swing | >= 60 dB | 62.95 dB | ss 85 C | extracted core |
+| OTA gain over a 0.25 V swing | >= 60 dB | 66.73 dB | ss 85 C | extracted core |
 | Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic |
 | Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic |
 | Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic |

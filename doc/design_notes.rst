@@ -379,8 +379,13 @@ commit 8168b9c without the servo:
   pair and a larger R0 give more range (a DC run of the servo alone at ss
   with 10 uA of IB:
   +45 mV as drawn, +59 mV with 8 um pair gates, +68 mV with 16 kohm too)
-  but also more loop gain, and they were not run in the whole part; the
-  item is listed in signoff/pending.
+  but also more loop gain. With 8 um pair gates and 22 kohm, the second
+  ss sample alone (signoff sim, build/signoff/g-dc-ss, 21 December 2026,
+  00:00 to 01:12 UTC, niced beside CI) ended with a gap of -2.5 mV over
+  the last 100 cycles (-14.3 mV at the first), stage2 0 and the wrong
+  decisions at 13.1 mV worst and 5.9 mV rms. That variant doubles the
+  loop gain and has not been run at tt, ff or on the other samples, so it
+  is not in the design; the item is listed in signoff/pending.
 - Wake bench (signoff sim, 23:49 to 23:58 UTC; ss at 22:53): wake 0.327,
   0.680 and 0.242 us at tt, ss and ff (0.666 us at ss before); power
   3.03 mW at tt (2.99 mW before), the servo drawing about 20 uA;

@@ -76,7 +76,7 @@ XSHP  Y     HOLDB X     VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 
 * current in XM3A and in its mirror, so VCMR falls: negative feedback.
 XMB3  VB3   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 uA for the PMOS tail
 XMPD  VB3   VB3   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ diode
-XMT3  T3    VB3   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 8 uA: +/-8 uA through R0 covers +/-90 mV
+XMT3  T3    VB3   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 8 uA at tt: +/-8 uA through R0 covers +/-90 mV; at ss, where X sits near 0.6 V, it leaves about +23 mV (signoff/pending)
 XM3A  Z     Y     T3    VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ offset is inside the loop
 XM3B  VCMR  X     T3    VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches XM3A
 XMNZ  Z     Z     VSS   VSS  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58 ps=8.58 $ mirror

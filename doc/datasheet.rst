@@ -112,10 +112,12 @@ are brought down by 40 and 20 uA branches, so they and the replica that
 makes VBC have settled before RST falls.
 
 The CMFB of stage 2 takes its reference VCMR from cmservo instead of VCM.
-The servo compares the I2 common mode with TAP14, the mid-point of the
-flash taps, in the part of P2 that ends at the strobe, and moves VCMR until
-the two agree, so the flash thresholds do not move with the offset of the
-OTA's replica and VBC buffer. It is held at its balance, with VCMR at VCM,
+The servo integrates the difference between the I2 common mode and
+TAP14, the mid-point of the flash taps, over the whole cycle, and moves
+VCMR until its mean is zero, so the flash thresholds do not move with the
+offset of the OTA's replica and VBC buffer. The CMFB's share ripple leaves
+the strobe a few mV below that mean (design note 28), and at ss the servo
+reaches only about +23 mV of VCMR (signoff/pending). It is held at its balance, with VCMR at VCM,
 from EN until six P1 edges after RST falls, when the CMFB has brought the
 I2 common mode in from its precharge level.
 
@@ -167,7 +169,7 @@ The leaf blocks are listed below.
      - enable synchronizer, non-overlapping phases, strobe, wake count
    * - cmservo
      - spice/cmservo.spice
-     - stage-2 common-mode servo: I2 common mode against TAP14, integrated in late P2, moves the CMFB reference VCMR of stage 2 (about 20 uA at tt)
+     - stage-2 common-mode servo: I2 common mode against TAP14, integrated over the cycle, moves the CMFB reference VCMR of stage 2 (about 20 uA at tt)
 
 6 Core layout
 =============

@@ -336,19 +336,22 @@ of VCM. A differential-difference stage compares I2P and I2N each with
 TAP14 (through a 95 kohm, 0.29 pF filter that keeps its gate kick off the
 tap) and integrates the common-mode error on 3.2 pF; a second stage turns
 that voltage into a current through 11 kohm from VCM, so VCMR moves by up
-to 90 mV either way and the integrating node carries no load. The servo
+to 90 mV either way at tt (about +23 mV at ss, below) and the integrating
+node carries no load. The servo
 is the last block of the core netlist, so every earlier mismatch draw is
 unchanged and the samples of note 27 are the same draws.
 
 Design runs of the servo alone with an ideal unity plant closing its loop
 (scratch decks in build/scratch/srv, 12 to 24 fixed seeds at tt 27 C,
-ss -40 C 1.62 V and ff 85 C 1.98 V; not a bench of the product): its
-offset was 4 to 5 mV sigma with 1 x 4 um input gates and a 1 x 8 um
-pfet_01v8 mirror, which needed 1.2 V of gate drive at ss and left the
-input pairs in triode. An lvt mirror with an NMOS second stage against VCM
-left the two drains of stage 1 up to 0.4 V apart and gave -2 to +3 mV of
-systematic offset; the second stage now compares Y with X, which removed
-it. With 2 x 4 um input gates and an 8 x 8 um lvt mirror the offset is
+ss -40 C 1.62 V and ff 85 C 1.98 V; not a bench of the product): a
+1 x 8 um pfet_01v8 mirror needed 1.2 V of gate drive at ss, left the
+input pairs in triode and railed the loop. With a 2 x 4 um lvt mirror and
+1 x 4 um input gates the offset was 3.4 to 4.6 mV sigma (six seeds).
+With 2 x 4 um gates, a 2 x 8 um lvt mirror left X at 0.35 V at ss and an
+offset of -2 to -11 mV there, and a 4 x 4 um one, with an NMOS second
+stage against VCM, left the two drains of stage 1 up to 0.4 V apart and
+gave -2 to +3 mV of systematic offset; the second stage now compares Y
+with X, which removed it. With 2 x 4 um input gates and an 8 x 8 um lvt mirror the offset is
 1.7 to 2.0 mV sigma (24 seeds), and 3 x 6 um gates gave 1.4 to 1.5 mV but
 made c 0.03% shorter at ss in settle2 through their gate load, so the
 2 x 4 um gates were kept.
@@ -404,12 +407,14 @@ spice/cmservo.spice:
   I2 common mode undershot by 36 mV and took 1.54 us to settle (wake
   bench, ss). HOLD now ties the integrator to its balance until six P1
   edges after RST.
-- Integrator held at VDDA in power-down: the 8 uA of the input tails
-  brought 3.2 pF down too slowly, and the wake at ss took 1.81 us.
+- Integrator held at VDDA in power-down: at wake only the 8 uA of the
+  input tails brought 3.2 pF down, too slowly, and the wake at ss took
+  1.81 us.
 - Integrator held at VSS in power-down: the input pairs then conduct
   backwards from the I2 outputs, and the power-down current was 21 uA.
-- Integrator pulled to VDDA by a switch: the charge showed as 4.5 uA in
-  the wake bench's power-down window. It now keeps its charge in
+- Integrator held at VDDA in power-down with a weak sink during RST: the
+  wake was 0.76 us, but the charge that the pull-up put on 3.2 pF showed as
+  4.5 uA in the wake bench's power-down window. It now keeps its charge in
   power-down, and a weak sink during RST brings it below its balance
   whatever level it drifted to.
 - Integration gated to the end of P2: meant to hold the I2 common mode at
@@ -440,4 +445,6 @@ it rose from 62.72 to 65.48 dB (ota bench, build/scratch/cross/o_v*,
 62.71 and 61.63 dB at -40, 27 and 85 C (58.93 dB at 85 C before), the
 DC gain at ss 85 C rose from 66.42 to 69.69 dB, and signoff/core.toml
 passes with DRC clean, LVS matched and the settling time at ss 85 C at
-23.82 ns (23.16 ns before; limit 25 ns).
+23.82 ns (23.16 ns before; limit 25 ns; signoff run signoff/core.toml,
+21:55 to 21:59 UTC, with the servo of that hour in the settle bench's
+load; 23.89 ns in the CI run of 306008f).

@@ -20,7 +20,7 @@
 * common mode. Stage 2 turns the held voltage into a current through R0,
 * so VCMR = VCM + R0 * I2; it is the stage that feeds the CMFB's refresh
 * charge, so CH carries no load current and the loop has no static error
-* beyond the input pairs' offset.
+* beyond the offset of stage 1 (its pairs and mirror).
 .subckt cmservo VDDA VDDD VSS IB PDB CK RST RSTB INP INN TAPM VCM VCMR
 
 * ---------------------------------------------------------------- mid-point filter
@@ -39,7 +39,7 @@ XM1B  X     REF   T1    VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=4    ad=0.58  
 XMT2  T2    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.84 ps=2.84 $ matches XMT1
 XM2A  Y     INN   T2    VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=4    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches XM1A
 XM2B  X     REF   T2    VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=4    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches XM1A
-XMPX  X     X     VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ lvt: pfet_01v8 needs 1.2 V at ss -40 C; X 0.71 V there
+XMPX  X     X     VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ lvt: pfet_01v8 needs 1.2 V at ss -40 C; X about 0.67 V there
 XMPY  Y     X     VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ matches XMPX
 XCH   Y     VSS   sky130_fd_pr__cap_mim_m3_1 w=40 l=40         $ 3.2 pF, sets the loop's unity gain
 

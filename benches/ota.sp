@@ -26,13 +26,24 @@ RLO      LOS    LO     100
 VCMCREF  CMCREF 0      1.0
 VOCMREF  OCMREF 0      0.9
 
-* Bias cells, one for every two OTA copies; the first also gives VCMI
-XBIAS1   VDDA   0      HI     IBT    IB0    VCMI   bias
-XBIAS2   VDDA   0      HI     IBP    IBM    VCMI2  bias
-XBIAS3   VDDA   0      HI     IB2    IB1    VCMI3  bias
-XBIAS4   VDDA   0      HI     IBG    IBX    VCMI4  bias
-* spare output loaded like an OTA input
-XMIBX    IBX    IBX    0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Bias cells, one for every OTA copy; the first also gives VCMI. Every
+* copy runs on an IB1 output, the current of OTA1, whose configurations
+* these are. OTA2 runs on the smaller IB2.
+XBIAS1   VDDA   0      HI     IBT    IBX1   VCMI   bias
+XBIAS2   VDDA   0      HI     IBP    IBX2   VCMI2  bias
+XBIAS3   VDDA   0      HI     IB2    IBX3   VCMI3  bias
+XBIAS4   VDDA   0      HI     IBG    IBX4   VCMI4  bias
+XBIAS5   VDDA   0      HI     IB0    IBX5   VCMI5  bias
+XBIAS6   VDDA   0      HI     IBM    IBX6   VCMI6  bias
+XBIAS7   VDDA   0      HI     IB1    IBX7   VCMI7  bias
+* spare IB2 outputs, each loaded like an OTA input
+XMIBX1   IBX1   IBX1   0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIBX2   IBX2   IBX2   0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIBX3   IBX3   IBX3   0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIBX4   IBX4   IBX4   0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIBX5   IBX5   IBX5   0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIBX6   IBX6   IBX6   0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIBX7   IBX7   IBX7   0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------
 * Clocked copy: integrator with wake precharge, finds CMC

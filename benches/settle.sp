@@ -25,11 +25,20 @@ first-integrator settling on a 0.5 V differential step, loaded by stage 2 and th
 * to zero before it is set and RST falls at the rising edge of cycle kwake.
 * Raising EN at time zero would leave the synchronizer masters in their
 * operating-point states and RST a cycle early or late.
+*
+* P2 of cycle klong1 (a negative step) and of cycle klong2 (a positive
+* step) is held for two more clock periods, so I1 has 150 ns to reach the
+* value that the step settles to. That value is I1 at the end of the long
+* P2, and the settling time is read against it. Every other P2 is normal.
+* Two periods are dropped, not one, so the input and y1 keep their pairing
+* after each long P2, and both are held through it.
 .param tclk   = 62.5n
 .param tedge  = 150p
 .param tfirst = 10n
 .param ten    = 60n
 .param kwake  = 7
+.param klong1 = 17
+.param klong2 = 22
 .param twake  = {tfirst + kwake*tclk}
 .param tin    = {twake + 0.75*tclk}
 .param tsel   = {twake + tclk + 5n}
@@ -51,10 +60,18 @@ rvcm  vcm_s vcm 20
 * ------------------------------------------------------------------
 * Clock and enable
 * ------------------------------------------------------------------
-vclk clk_s 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} 31.1n {tclk})
-rclk clk_s clk 50
-ven  en_s 0 pulse(0 {vdd} {ten} {tedge} {tedge} 10u 20u)
-ren  en_s en 50
+vclk  clk_a 0     pulse(0 {vdd} {tfirst} {tedge} {tedge} 31.1n {tclk})
+rclk  clk_s clk   50
+ven   en_s  0     pulse(0 {vdd} {ten} {tedge} {tedge} 10u 20u)
+ren   en_s  en    50
+
+* Long P2 phases
+* Each source below cancels exactly one CLK pulse, edge for edge, so CLK
+* stays low through two periods and clkgen holds P2 high.
+vcut1 clk_b clk_a pulse(0 {-vdd} {tfirst + (klong1 + 1)*tclk} {tedge} {tedge} 31.1n 10u)
+vcut2 clk_c clk_b pulse(0 {-vdd} {tfirst + (klong1 + 2)*tclk} {tedge} {tedge} 31.1n 10u)
+vcut3 clk_d clk_c pulse(0 {-vdd} {tfirst + (klong2 + 1)*tclk} {tedge} {tedge} 31.1n 10u)
+vcut4 clk_s clk_d pulse(0 {-vdd} {tfirst + (klong2 + 2)*tclk} {tedge} {tedge} 31.1n 10u)
 
 * ------------------------------------------------------------------
 * Input, changed in the middle of P2
@@ -62,24 +79,42 @@ ren  en_s en 50
 * Each side is VCM plus a 0.5 V square and a -0.25 V step, both from tin.
 * The input is zero for the cycle after RST, which with y1 = 1 takes I1
 * to -0.25 V, and then alternates +0.5 V and -0.5 V differential.
-vinpc inp_c 0 0.9
+vinpc inp_c 0     0.9
 vinpa inp_a inp_c pulse(0 0.5 {tin} {tedge} {tedge} {tclk - tedge} {2*tclk})
-vinpb inp_s inp_a pulse(0 -0.25 {tin} {tedge} {tedge} 10u 20u)
-rinp  inp_s inp 100
-vinnc inn_c 0 0.9
+vinpb inp_s inp_b pulse(0 -0.25 {tin} {tedge} {tedge} 10u 20u)
+rinp  inp_s inp   100
+vinnc inn_c 0     0.9
 vinna inn_a inn_c pulse(0 -0.5 {tin} {tedge} {tedge} {tclk - tedge} {2*tclk})
-vinnb inn_s inn_a pulse(0 0.25 {tin} {tedge} {tedge} 10u 20u)
-rinn  inn_s inn 100
+vinnb inn_s inn_b pulse(0 0.25 {tin} {tedge} {tedge} 10u 20u)
+rinn  inn_s inn   100
+
+* Input held through each long P2
+* A 1 V input step couples about 0.4 mV into I1 through the open input
+* switches, so the input changes only once in a long P2, as in a normal
+* one. The period of the other sign is cancelled edge for edge.
+vhip1 inp_d inp_a pulse(0 0.5  {tin + (klong1 - 6)*tclk} {tedge} {tedge} {tclk - tedge} 10u)
+vhip2 inp_b inp_d pulse(0 -0.5 {tin + (klong2 - 6)*tclk} {tedge} {tedge} {tclk - tedge} 10u)
+vhin1 inn_d inn_a pulse(0 -0.5 {tin + (klong1 - 6)*tclk} {tedge} {tedge} {tclk - tedge} 10u)
+vhin2 inn_b inn_d pulse(0 0.5  {tin + (klong2 - 6)*tclk} {tedge} {tedge} {tclk - tedge} 10u)
 
 * ------------------------------------------------------------------
 * Quantizer bit, changed just after STB rises
 * ------------------------------------------------------------------
 * y1 = 1 up to the first plus cycle, then 0 with a positive input and 1
 * with a negative one, so every P2 moves I1 by 0.5 V differential.
-vy1  y1_s  0 pulse({vdd} 0 {tsel} {tedge} {tedge} {tclk - tedge} {2*tclk})
-ry1  y1_s  y1 100
-vy1b y1b_s 0 pulse(0 {vdd} {tsel} {tedge} {tedge} {tclk - tedge} {2*tclk})
-ry1b y1b_s y1b 100
+vy1   y1_a  0     pulse({vdd} 0 {tsel} {tedge} {tedge} {tclk - tedge} {2*tclk})
+ry1   y1_s  y1    100
+vy1b  y1b_a 0     pulse(0 {vdd} {tsel} {tedge} {tedge} {tclk - tedge} {2*tclk})
+ry1b  y1b_s y1b   100
+
+* y1 held through each long P2
+* The selects follow y1 while P2D is high, so the one period of the
+* opposite bit inside each long P2 is cancelled edge for edge. klong1 is
+* odd (y1 high) and klong2 even (y1 low).
+vhy1  y1_b  y1_a  pulse(0 {vdd}  {tsel + (klong1 - 7)*tclk} {tedge} {tedge} {tclk - tedge} 10u)
+vhy2  y1_s  y1_b  pulse(0 {-vdd} {tsel + (klong2 - 7)*tclk} {tedge} {tedge} {tclk - tedge} 10u)
+vhy1b y1b_b y1b_a pulse(0 {-vdd} {tsel + (klong1 - 7)*tclk} {tedge} {tedge} {tclk - tedge} 10u)
+vhy2b y1b_s y1b_b pulse(0 {vdd}  {tsel + (klong2 - 7)*tclk} {tedge} {tedge} {tclk - tedge} 10u)
 
 * ------------------------------------------------------------------
 * Blocks
@@ -133,11 +168,12 @@ cwp2d p2d 0 40f
 
 .control
 set num_threads=1
-option klu
+* Default sparse solver: with KLU the operating point at ss and -40 C
+* failed in one netlist order (Sevdel design notes, section 34).
 set wr_singlescale
 set wr_vecnames
 save v(i1p) v(i1n) v(p1d) v(p2) v(p2d) v(stb) v(rst) v(inp) v(inn) v(tap28) v(tap0) v(d1p) v(d1n) v(vddd)
-tran 0.5n 1.1u
+tran 0.5n 1.59u
 wrdata settle_wave.txt v(i1p) v(i1n) v(p1d) v(p2) v(p2d) v(stb) v(rst) v(inp) v(inn) v(tap28) v(tap0) v(d1p) v(d1n) v(vddd)
 .endc
 .end

@@ -10,11 +10,19 @@ second-integrator DAC step and settling, loaded by the flash
 * As in the settle bench: CLK rises at tfirst + k tclk, EN rises between
 * the first two falling CLK edges and RST falls at cycle kwake. The code
 * of T changes 5 ns into each cycle, after the strobe, as the flash would.
+*
+* P2 of cycle klong1 (a negative step, k = 6) and of cycle klong2 (a
+* positive step, k = 1) is held for two more clock periods. I2 at the end
+* of a long P2 is the value that its step settles to, and the settling
+* time is read against it. The coefficient c is taken from normal P2
+* phases only, at their end, because that is what the flash sees.
 .param tclk   = 62.5n
 .param tedge  = 150p
 .param tfirst = 10n
 .param ten    = 60n
 .param kwake  = 7
+.param klong1 = 17
+.param klong2 = 22
 .param twake  = {tfirst + kwake*tclk}
 .param tsel   = {twake + 5n}
 
@@ -35,10 +43,18 @@ rvcm  vcm_s vcm 20
 * ------------------------------------------------------------------
 * Clock and enable
 * ------------------------------------------------------------------
-vclk clk_s 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} 31.1n {tclk})
-rclk clk_s clk 50
-ven  en_s 0 pulse(0 {vdd} {ten} {tedge} {tedge} 10u 20u)
-ren  en_s en 50
+vclk  clk_a 0     pulse(0 {vdd} {tfirst} {tedge} {tedge} 31.1n {tclk})
+rclk  clk_s clk   50
+ven   en_s  0     pulse(0 {vdd} {ten} {tedge} {tedge} 10u 20u)
+ren   en_s  en    50
+
+* Long P2 phases
+* Each source below cancels exactly one CLK pulse, edge for edge, so CLK
+* stays low through two periods and clkgen holds P2 high.
+vcut1 clk_b clk_a pulse(0 {-vdd} {tfirst + (klong1 + 1)*tclk} {tedge} {tedge} 31.1n 10u)
+vcut2 clk_c clk_b pulse(0 {-vdd} {tfirst + (klong1 + 2)*tclk} {tedge} {tedge} 31.1n 10u)
+vcut3 clk_d clk_c pulse(0 {-vdd} {tfirst + (klong2 + 1)*tclk} {tedge} {tedge} 31.1n 10u)
+vcut4 clk_s clk_d pulse(0 {-vdd} {tfirst + (klong2 + 2)*tclk} {tedge} {tedge} 31.1n 10u)
 
 * ------------------------------------------------------------------
 * Stage-1 side held still
@@ -63,7 +79,7 @@ rd1nb d1nb_s d1nb 100
 * Code of T: k = 1 and k = 6 in turn
 * ------------------------------------------------------------------
 vt1  t1_s 0 {vdd}
-vt26 t26_s 0 pulse(0 {vdd} {tsel} {tedge} {tedge} {tclk - tedge} {2*tclk})
+vt26 t26_a 0 pulse(0 {vdd} {tsel} {tedge} {tedge} {tclk - tedge} {2*tclk})
 vt7  t7_s 0 0
 rt1  t1_s  t1_d  1k
 rt26 t26_s t26_d 1k
@@ -75,6 +91,13 @@ xbt4 t26_d 0 0 vddd vddd t4  sky130_fd_sc_hd__buf_1
 xbt5 t26_d 0 0 vddd vddd t5  sky130_fd_sc_hd__buf_1
 xbt6 t26_d 0 0 vddd vddd t6  sky130_fd_sc_hd__buf_1
 xbt7 t7_d  0 0 vddd vddd t7  sky130_fd_sc_hd__buf_1
+
+* Code held through each long P2
+* dac3 follows T while P2D is high, so the one period of the other code
+* inside each long P2 is cancelled edge for edge. klong1 is odd (k = 6)
+* and klong2 even (k = 1).
+vht1 t26_b t26_a pulse(0 {vdd}  {tsel + (klong1 - 6)*tclk} {tedge} {tedge} {tclk - tedge} 10u)
+vht2 t26_s t26_b pulse(0 {-vdd} {tsel + (klong2 - 6)*tclk} {tedge} {tedge} {tclk - tedge} 10u)
 
 * ------------------------------------------------------------------
 * Blocks
@@ -113,11 +136,12 @@ cwp2d p2d 0 40f
 
 .control
 set num_threads=1
-option klu
+* Default sparse solver: with KLU the operating point at ss and -40 C
+* failed in one netlist order (Sevdel design notes, section 34).
 set wr_singlescale
 set wr_vecnames
 save v(i2p) v(i2n) v(p2) v(p2d) v(rst) v(t2) v(tap28) v(tap0) v(vddd)
-tran 0.5n 1.1u
+tran 0.5n 1.59u
 wrdata settle2_wave.txt v(i2p) v(i2n) v(p2) v(p2d) v(rst) v(t2) v(tap28) v(tap0) v(vddd)
 .endc
 .end

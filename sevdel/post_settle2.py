@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from sevdel import wrdata
-from sevdel.post_settle import FINAL_LEAD, settle_step
+from sevdel.post_settle import FINAL_LEAD, SETTLED_LEAD, mark_long, settle_long, split
 from sevdel.settling import crossings
 
 WAVE_FILE = "settle2_wave.txt"
@@ -35,7 +35,7 @@ def read_wave(path):
 
 
 def p2_windows(wave):
-    """P2D edge, end of P2, DAC level and final I2 of every P2 after RST."""
+    """P2D edge, end of P2, length, DAC level and end value of I2 of every P2 after RST."""
     t = wave["time"]
     half = 0.5 * float(np.median(wave["v(vddd)"]))
     rst_falls = crossings(t, wave["v(rst)"], half, "fall")
@@ -57,42 +57,59 @@ def p2_windows(wave):
             raise ValueError(f"P2 at {rise * 1e9:.2f} ns has {t0.size} P2D rises")
         code = HIGH_CODE if np.interp(end, t, wave["v(t2)"]) > half else LOW_CODE
         span = float(np.interp(end, t, wave["v(tap28)"]) - np.interp(end, t, wave["v(tap0)"]))
-        windows.append({"t0": float(t0[0]), "end": end, "level": (2 * code - LEVELS) / LEVELS,
-                        "span": span, "final": float(np.interp(end, t, i2))})
-    return windows
+        windows.append({"t0": float(t0[0]), "end": end, "length": float(later[0]) - rise,
+                        "level": (2 * code - LEVELS) / LEVELS, "reference": span,
+                        "final": float(np.interp(end, t, i2)),
+                        "hold_end": float(later[0]) - SETTLED_LEAD,
+                        "settled": float(np.interp(float(later[0]) - SETTLED_LEAD, t, i2))})
+    return mark_long(windows)
 
 
 def measure(wave, count=MEASURED_STEPS):
-    """DAC coefficient of each step, its worst error against c and the worst settling time."""
-    windows = p2_windows(wave)
-    if len(windows) < count + 1:
-        raise ValueError(f"{len(windows)} P2 phases after RST, {count + 1} needed")
+    """Worst error of c at the end of normal P2 phases, worst settling time in long ones."""
     t = wave["time"]
     i2 = wave["v(i2p)"] - wave["v(i2n)"]
+    normal, long_pairs = split(p2_windows(wave), count)
+
+    # Coefficient at the end of normal P2 phases
     steps = []
-    for previous, window in zip(windows[-count - 1:-1], windows[-count:]):
-        ideal = -C * window["span"] * window["level"]
+    for previous, window in zip(normal[:-1], normal[1:]):
+        ideal = -C * window["reference"] * window["level"]
         measured = window["final"] - previous["final"]
-        seconds = settle_step(t, i2, window, TOLERANCE * abs(ideal))
         steps.append({"t0": window["t0"], "ideal": ideal, "measured": measured,
-                      "coefficient": -measured / (window["span"] * window["level"]),
-                      "settle": seconds})
+                      "coefficient": -measured / (window["reference"] * window["level"])})
     if not (any(step["ideal"] > 0 for step in steps) and any(step["ideal"] < 0 for step in steps)):
         raise ValueError("measured steps do not include both signs")
+
+    # Settling in long P2 phases
+    long_steps = []
+    for previous, window in long_pairs:
+        ideal = -C * window["reference"] * window["level"]
+        seconds, residue = settle_long(t, i2, window, TOLERANCE * abs(ideal))
+        long_steps.append({"t0": window["t0"], "ideal": ideal,
+                           "measured": window["settled"] - previous["final"],
+                           "settle": seconds, "residue": residue})
+    if not (any(step["ideal"] > 0 for step in long_steps)
+            and any(step["ideal"] < 0 for step in long_steps)):
+        raise ValueError("long P2 steps do not include both signs")
+
     worst_error = max(abs(step["coefficient"] / C - 1) for step in steps)
-    worst_settle = max(step["settle"] for step in steps)
-    return worst_error, worst_settle, steps
+    worst_settle = max(step["settle"] for step in long_steps)
+    return worst_error, worst_settle, steps, long_steps
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("SIGNOFF_DIR is not set")
-    worst_error, worst_settle, steps = measure(read_wave(Path(folder) / WAVE_FILE))
+    worst_error, worst_settle, steps, long_steps = measure(read_wave(Path(folder) / WAVE_FILE))
     for step in steps:
         print(f"step at {step['t0'] * 1e9:8.2f} ns: ideal {step['ideal']:+.4f} V, measured "
-              f"{step['measured']:+.4f} V, c = {step['coefficient']:.4f}, "
-              f"settled in {step['settle'] * 1e9:.2f} ns")
+              f"{step['measured']:+.4f} V, c = {step['coefficient']:.4f}")
+    for step in long_steps:
+        print(f"long step at {step['t0'] * 1e9:8.2f} ns: ideal {step['ideal']:+.4f} V, "
+              f"settled {step['measured']:+.4f} V, {step['residue'] * 1e3:+.3f} mV left "
+              f"at the end of a normal P2, settled in {step['settle'] * 1e9:.2f} ns")
     print(f"c_error_pct = {worst_error * 100:.4f}")
     print(f"t_ns = {worst_settle * 1e9:.3f}")
 

@@ -19,9 +19,9 @@ XMP1 NG   PG   VDDA VDDA sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9  
 XMP2 PG   PG   VDDA VDDA sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58 $ matches XMP1
 
 * ------------------------------------------------------------------
-* Output mirrors, 10 uA each
+* Output mirrors, 15 uA for OTA1 and 10 uA for OTA2
 * ------------------------------------------------------------------
-XMO1 IB1  PG   VDDA VDDA sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2 ad=5.8  as=5.8  pd=41.16 ps=41.16 $ 2 x XMP2
+XMO1 IB1  PG   VDDA VDDA sky130_fd_pr__pfet_01v8 w=30   l=1    nf=3 ad=8.7  as=8.7  pd=61.16 ps=61.16 $ 3 x XMP2, 15 uA: OTA1 settles in 22.1 ns at ss 85 C, and 17.5 uA cost its swing gain (56 dB)
 XMO2 IB2  PG   VDDA VDDA sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2 ad=5.8  as=5.8  pd=41.16 ps=41.16 $ 2 x XMP2
 
 * ------------------------------------------------------------------

@@ -37,6 +37,20 @@ def test_twice_the_tau_twice_the_time():
     assert ratio == pytest.approx(2, rel=0.01)
 
 
+def test_window_that_ends_before_the_step_settles():
+    # A 4 ns step cut off 25 ns after t0 is still 0.19% short of its final
+    # value there. Read against that end value it seems to settle in
+    # 19.9 ns, against the value it settles to it takes 21.2 ns.
+    tau = 4e-9
+    t, y = exponential(0.5, tau=tau, stop=T0 + 25e-9, points=3001)
+    settled = settling.time_to_settle(t, y, T0, 0.5, 0.0025)
+    at_end = settling.time_to_settle(t, y, T0, y[-1], 0.0025)
+    assert settled == pytest.approx(tau * math.log(200), rel=1e-3)
+    assert at_end == pytest.approx(tau * math.log(0.5 / (0.0025 + 0.5 * math.exp(-25 / 4))),
+                                   rel=1e-3)
+    assert at_end < 0.95 * settled
+
+
 def test_last_exit_of_ringing_step():
     t = np.arange(6.0)
     y = np.array([0, 1.2, 0.9, 1.04, 0.99, 1.0])

@@ -12,6 +12,14 @@ Sevdel wake-up from power-down, converting power and power-down current
 .param toff  = {10n + 48*tclk + 5n}
 .param tedge = 150p
 
+* ---------------------------------------------------------------- design runs
+* A one-off run sets replica_offset (V, --at replica_offset=0.08) to move
+* the stage-2 common mode by that much through a threshold shift of the
+* VBC buffer's input device (XMNB1 of the OTA, X105 of the merged
+* extraction). CI runs leave it at zero and alter nothing.
+.param replica_offset = 0
+.csparam replica_offset = {replica_offset}
+
 * ---------------------------------------------------------------- supplies and reference
 vdda  vdda_s 0 {vdd}
 rdda  vdda_s vdda 0.5
@@ -58,7 +66,14 @@ set wr_singlescale
 set wr_vecnames
 option klu
 save v(clk) v(en) v(vdda) v(vddd) i(vdda) i(vddd) i(vib1) i(vib2)
-save v(xmod.i1p) v(xmod.i1n) v(xmod.i2p) v(xmod.i2n) v(xmod.p1) v(xmod.p2)
+save v(xmod.i1p) v(xmod.i1n) v(xmod.i2p) v(xmod.i2n) v(xmod.p1) v(xmod.p2) v(xmod.rst)
+save v(xmod.vcmr)
+
+* A higher threshold of XMNB1 lowers VBC, which raises the I2 common mode.
+if replica_offset ne 0
+  let threshold = @m.xmod.xint2.xota.x105.msky130_fd_pr__nfet_01v8_lvt[delvto]
+  alter @m.xmod.xint2.xota.x105.msky130_fd_pr__nfet_01v8_lvt[delvto] = threshold + replica_offset
+end
 
 * No .ic is given. The operating point can leave the synchronizer enabled,
 * in which case the first falling CLK edge powers the modulator down.
@@ -74,10 +89,12 @@ let i2p       = v(xmod.i2p)
 let i2n       = v(xmod.i2n)
 let p1        = v(xmod.p1)
 let p2        = v(xmod.p2)
+let reset     = v(xmod.rst)
+let vcmr      = v(xmod.vcmr)
 let analog_v  = v(vdda)
 let digital_v = v(vddd)
 let analog_i  = -i(vdda)
 let digital_i = -i(vddd)
-wrdata wake.dat clock enable ibias1 ibias2 i1p i1n i2p i2n p1 p2 analog_v digital_v analog_i digital_i
+wrdata wake.dat clock enable ibias1 ibias2 i1p i1n i2p i2n p1 p2 reset vcmr analog_v digital_v analog_i digital_i
 .endc
 .end

@@ -11,7 +11,7 @@ from sevdel import wrdata
 from sevdel.settling import crossings, time_to_settle
 
 COLUMNS = ["clock", "enable", "ibias1", "ibias2", "i1p", "i1n", "i2p", "i2n",
-           "p1", "p2", "analog_v", "digital_v", "analog_i", "digital_i"]
+           "p1", "p2", "reset", "vcmr", "analog_v", "digital_v", "analog_i", "digital_i"]
 
 # ---------------------------------------------------------------- measurement settings
 CURRENT_TOLERANCE = 0.01     # of the final bias current
@@ -25,6 +25,7 @@ MINIMUM_CURRENT   = 1e-6     # A
 VCM               = 0.9      # V
 CM_RANGE          = 0.1      # V
 RUNT_LEVEL        = 0.25     # of the supply
+RESET_GUARD       = 20e-9    # s after RST rises
 
 
 def read_wave(path):
@@ -130,6 +131,41 @@ def wake_time(wave, t_on, t_off, level):
     return seconds, last, finals
 
 
+def reset_window(wave, level, t_on):
+    """Times of the single RST pulse after EN rises.
+
+    RST can be high at the start of the run, from an operating point that
+    left the synchronizer enabled, and that pulse ends before EN.
+    """
+    t, reset = wave["time"], wave["reset"]
+    rises = crossings(t, reset, level, "rise")
+    falls = crossings(t, reset, level, "fall")
+    rises, falls = rises[rises > t_on], falls[falls > t_on]
+    if rises.size != 1 or falls.size != 1 or reset[-1] > level:
+        raise ValueError(f"RST must pulse once after EN, saw {rises.size} rises and "
+                         f"{falls.size} falls")
+    if not rises[0] < falls[0] - RESET_GUARD:
+        raise ValueError("RST pulse is shorter than the guard")
+    return float(rises[0]), float(falls[0])
+
+
+def reset_excursion(wave, start, stop):
+    """Worst signed distance of CM1 and CM2 from VCM over the RST pulse.
+
+    The window opens RESET_GUARD after RST rises, because the switches
+    first pull the outputs in from wherever power-down left them.
+    """
+    t = wave["time"]
+    inside = (t >= start + RESET_GUARD) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise ValueError("fewer than 10 samples inside the RST pulse")
+    worst = {}
+    for name, (plus, minus) in (("CM1", ("i1p", "i1n")), ("CM2", ("i2p", "i2n"))):
+        error = 0.5 * (wave[plus][inside] + wave[minus][inside]) - VCM
+        worst[name] = float(error[np.argmax(np.abs(error))])
+    return worst
+
+
 def converting_power(wave, t_off, level):
     """Mean supply power over the last POWER_CYCLES cycles before EN falls."""
     t = wave["time"]
@@ -208,13 +244,22 @@ def main():
     level = 0.5 * supply
     t_on, t_off = enable_edges(wave, level)
     seconds, last, finals = wake_time(wave, t_on, t_off, level)
+    reset_start, reset_stop = reset_window(wave, level, t_on)
+    excursion = reset_excursion(wave, reset_start, reset_stop)
     power = converting_power(wave, t_off, level)
     current = power_down_current(wave, t_on)
     phase = shortest_phase(wave, supply)
 
+    vcmr = float(np.interp(t_off - SAMPLE_LEAD, wave["time"], wave["vcmr"]))
     print(f"final IB1 {finals['IB1'] * 1e6:.3f} uA, IB2 {finals['IB2'] * 1e6:.3f} uA, "
-          f"CM1 {finals['CM1']:.4f} V, CM2 {finals['CM2']:.4f} V; {last} settles last")
+          f"CM1 {finals['CM1']:.4f} V, CM2 {finals['CM2']:.4f} V, VCMR {vcmr:.4f} V "
+          f"before EN falls; {last} settles last")
+    print(f"RST from {(reset_start - t_on) * 1e6:.4f} to {(reset_stop - t_on) * 1e6:.4f} us "
+          f"after EN; CM1 {excursion['CM1'] * 1e3:+.2f} mV, CM2 {excursion['CM2'] * 1e3:+.2f} mV "
+          f"from VCM at worst")
     print(f"t_us = {seconds * 1e6:.4f}")
+    print(f"rst_cm1_mv = {abs(excursion['CM1']) * 1e3:.3f}")
+    print(f"rst_cm2_mv = {abs(excursion['CM2']) * 1e3:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"pd_ua = {current * 1e6:.4f}")
     print(f"min_phase_ns = {phase * 1e9:.4f}")

@@ -6,7 +6,8 @@ import pytest
 
 import post_runner
 from post_runner import figures
-from sevdel.post_wake import (COLUMNS, converting_power, enable_edges, power_down_current,
+from sevdel.post_wake import (COLUMNS, RESET_GUARD, converting_power, enable_edges,
+                              power_down_current, reset_excursion, reset_window,
                               shortest_phase, wake_time)
 
 
@@ -18,6 +19,8 @@ T_ON        = FIRST_EDGE + 8 * PERIOD + 5e-9
 T_OFF       = FIRST_EDGE + 48 * PERIOD + 5e-9
 TIME        = np.arange(0.0, 3.52e-6, 0.25e-9)
 PHASE_WIDTH = 28.5e-9
+RST_RISE    = FIRST_EDGE + 9.5 * PERIOD + 1e-9
+RST_FALL    = FIRST_EDGE + 14 * PERIOD + 1e-9
 
 
 def square(start, width):
@@ -57,6 +60,8 @@ def waveforms(current_tau=50e-9, cm_tau=50e-9, current_delay=0.0, cm_delay=0.3e-
         "i2n": cm - 0.05,
         "p1": p1,
         "p2": p2,
+        "reset": SUPPLY * ((TIME > RST_RISE) & (TIME < RST_FALL)),
+        "vcmr": np.full(TIME.size, 0.9),
         "analog_v": np.full(TIME.size, SUPPLY),
         "digital_v": np.full(TIME.size, SUPPLY),
         "analog_i": analog,
@@ -158,6 +163,71 @@ def test_drifting_cm_raises():
         wake(wave)
 
 
+# ---------------------------------------------------------------- common mode during RST
+def bump(centre, height, width=40e-9):
+    """Triangle of the given height, centred on centre."""
+    return height * np.clip(1.0 - np.abs(TIME - centre) / (0.5 * width), 0.0, None)
+
+
+def held_at_vcm(cm1_bump, cm2_bump):
+    wave = waveforms(cm_delay=0.0, cm_tau=1e-12)
+    wave["i1p"], wave["i1n"] = 0.9 + 0.1 + cm1_bump, 0.9 - 0.1 + cm1_bump
+    wave["i2p"], wave["i2n"] = 0.9 + 0.05 + cm2_bump, 0.9 - 0.05 + cm2_bump
+    return wave
+
+
+def excursion(wave):
+    start, stop = reset_window(wave, SUPPLY / 2, T_ON)
+    return reset_excursion(wave, start, stop)
+
+
+def test_reset_window():
+    start, stop = reset_window(waveforms(), SUPPLY / 2, T_ON)
+    assert start == pytest.approx(RST_RISE, abs=0.5e-9)
+    assert stop == pytest.approx(RST_FALL, abs=0.5e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.12, -0.05), (-0.05, 0.12)])
+def test_reset_excursion_each_output(first, second):
+    middle = 0.5 * (RST_RISE + RST_FALL)
+    wave = held_at_vcm(bump(middle, first), bump(middle + 60e-9, second))
+    worst = excursion(wave)
+    assert worst["CM1"] == pytest.approx(first, abs=2e-3)
+    assert worst["CM2"] == pytest.approx(second, abs=2e-3)
+
+
+def test_reset_excursion_ignores_outside_the_pulse():
+    # Before the guard, and after RST falls, the outputs are free to move.
+    early = bump(RST_RISE + 0.25 * RESET_GUARD, 0.3, width=0.4 * RESET_GUARD)
+    late = bump(RST_FALL + 50e-9, 0.2)
+    inside = bump(RST_RISE + 100e-9, 0.03)
+    worst = excursion(held_at_vcm(early + late + inside, late))
+    assert worst["CM1"] == pytest.approx(0.03, abs=2e-3)
+    assert worst["CM2"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_missing_reset_pulse_raises():
+    wave = waveforms()
+    wave["reset"] = np.zeros(TIME.size)
+    with pytest.raises(ValueError, match="RST must pulse once after EN"):
+        reset_window(wave, SUPPLY / 2, T_ON)
+
+
+def test_reset_high_from_the_start_is_skipped():
+    wave = waveforms()
+    wave["reset"] = wave["reset"] + SUPPLY * (TIME < 40e-9)
+    start, stop = reset_window(wave, SUPPLY / 2, T_ON)
+    assert start == pytest.approx(RST_RISE, abs=0.5e-9)
+    assert stop == pytest.approx(RST_FALL, abs=0.5e-9)
+
+
+def test_second_reset_pulse_raises():
+    wave = waveforms()
+    wave["reset"] = wave["reset"] + SUPPLY * ((TIME > T_OFF + 0.1e-6) & (TIME < T_OFF + 0.2e-6))
+    with pytest.raises(ValueError, match="RST must pulse once after EN"):
+        reset_window(wave, SUPPLY / 2, T_ON)
+
+
 # ---------------------------------------------------------------- power and power-down current
 def test_enable_edges():
     t_on, t_off = enable_edges(waveforms(), SUPPLY / 2)
@@ -236,11 +306,25 @@ def test_prints_every_figure(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert set(found) == {"t_us", "power_mw", "pd_ua", "min_phase_ns"}
+    assert set(found) == {"t_us", "power_mw", "pd_ua", "min_phase_ns", "rst_cm1_mv",
+                          "rst_cm2_mv"}
     assert found["t_us"] == pytest.approx(0.2 + 0.05 * np.log(60), abs=PERIOD * 1e6)
     assert found["power_mw"] == pytest.approx(2.25, rel=1e-3)
     assert found["pd_ua"] == pytest.approx(2.5, rel=1e-3)
     assert found["min_phase_ns"] == pytest.approx(28.5, abs=0.5)
+    # Both CMs sit 0.6 V low, at their initial level, through RST.
+    assert found["rst_cm1_mv"] == pytest.approx(600, abs=0.1)
+    assert found["rst_cm2_mv"] == pytest.approx(600, abs=0.1)
+
+
+def test_reset_figures_of_each_output(tmp_path):
+    middle = 0.5 * (RST_RISE + RST_FALL)
+    write_wave(tmp_path, held_at_vcm(bump(middle, 0.12), bump(middle, -0.04)))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["rst_cm1_mv"] == pytest.approx(120, abs=2)
+    assert found["rst_cm2_mv"] == pytest.approx(40, abs=2)
 
 
 def test_missing_file_fails(tmp_path):

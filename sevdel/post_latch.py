@@ -11,6 +11,10 @@ from sevdel.offset import ramp_offset
 
 MAX_SPREAD = 1e-3
 
+# The ramp may move at most this much between decisions, the resolution
+# that the figure claims (0.25 mV a cycle).
+MAX_STEP = 0.26e-3
+
 
 def read_ramp(path):
     """Input, decision bit and supply from the bench's wrdata file."""
@@ -22,6 +26,9 @@ def read_ramp(path):
 
     # The sample at time zero comes before the first strobe.
     vin, qout, supply = data[1:, 1], data[1:, 3], data[1:, 5]
+    step = np.abs(np.diff(vin)).max()
+    if step > MAX_STEP:
+        raise ValueError(f"{path}: the ramp moves {step * 1e3:.3f} mV between decisions")
 
     # An output away from both rails is allowed only next to a flip, where
     # the input is close enough to the threshold to leave the latch slow.

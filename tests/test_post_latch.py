@@ -11,10 +11,10 @@ from sevdel.post_latch import read_ramp
 
 
 
-def write_ramp(folder, threshold, supply=1.8, rows=801):
+def write_ramp(folder, threshold, supply=1.8, rows=801, low=-0.05, high=0.05):
     time = np.arange(rows) * 62.5e-9
     half = rows // 2
-    rising = np.linspace(-0.05, 0.05, half + 1)
+    rising = np.linspace(low, high, half + 1)
     vin = np.concatenate([rising, rising[-2::-1]])[:rows]
     qout = np.where(vin > threshold, supply, 0.0)
     qout[0] = 0.9 * supply / 1.8
@@ -36,6 +36,20 @@ def test_prints_signed_offset_in_mv(tmp_path, threshold):
     line = [text for text in result.stdout.splitlines() if text.startswith("offset_mv = ")]
     assert len(line) == 1
     assert float(line[0].split("=")[1]) == pytest.approx(threshold * 1e3, abs=0.2)
+
+
+def test_short_ramp_around_the_threshold(tmp_path):
+    # The bench's measured ramp: 0.25 mV a cycle over 12 mV, 48 steps each way
+    write_ramp(tmp_path, 16.1e-3, rows=98, low=9.2e-3, high=21.2e-3)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    line = [text for text in result.stdout.splitlines() if text.startswith("offset_mv = ")]
+    assert float(line[0].split("=")[1]) == pytest.approx(16.1, abs=0.15)
+
+
+def test_coarse_ramp_fails(tmp_path):
+    write_ramp(tmp_path, 5e-3, rows=101)
+    assert run_post(tmp_path).returncode != 0
 
 
 def test_low_supply_levels(tmp_path):

@@ -9,7 +9,9 @@
 * Sizes come from gm/ID sweeps (W = 10 um, tt 27 C, ss -40 C, ff 85 C)
 * of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt. The top
 * side uses pfet_01v8 because its gm/gds at L = 0.5 to 1 is 60 to 200,
-* against 11 to 40 for pfet_01v8_lvt.
+* against 11 to 40 for pfet_01v8_lvt. The currents beside the devices
+* are those of OTA2, on IB = 10 uA; OTA1 takes 15 uA, so every branch
+* of OTA1 carries 1.5 times the figure given.
 XMNB    IB    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1  ad=0.58     as=0.58     pd=4.58     ps=4.58      $ 10 uA diode, 5 uA/um, Vgs close to the folding node level
 
 XMNS1   VBP   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1  ad=0.58     as=0.58     pd=4.58     ps=4.58      $ 10 uA for the tail gate

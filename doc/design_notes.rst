@@ -448,3 +448,143 @@ passes with DRC clean, LVS matched and the settling time at ss 85 C at
 23.82 ns (23.16 ns before; limit 25 ns; signoff run signoff/core.toml,
 21:55 to 21:59 UTC, with the servo of that hour in the settle bench's
 load; 23.89 ns in the CI run of 306008f).
+
+31 Settling read against the end of P2
+======================================
+
+The settle bench took I1 0.2 ns before P2 fell as the final value of each
+step. At ss and 85 C the last 11 ns of a step are one exponential with a
+time constant near 4 ns, so I1 was still 0.7 to 0.8 mV short of its
+settled value when P2 ended, and the row printed 23.89 ns where the step
+took about 25 ns. The 2 ns guard could not see it, because the last exit
+from a band about the end value always lies more than one time constant
+before the end. The settle and settle2 benches now hold two P2 phases,
+one step of each sign, for two more clock periods: two series sources
+cancel two CLK pulses edge for edge, so the real clock generator makes
+the long phase. The settling time is read against I1 (I2 in settle2) at
+the end of those phases, and the script fails when I1 still moves by more
+than a quarter of the band over the last 60 ns. With OTA1 on 10 uA the
+drawn core then settled in 25.02 ns at ss and 85 C (signoff sim
+signoff/core.toml, build/signoff/hb-before-core, 21 December 2026).
+
+OTA1's mirror in the bias cell (XMO1) now gives 15 uA, three fingers of
+XMP2 in place of two, and OTA2 keeps 10 uA. The drawn core settles in
+21.27 to 22.22 ns at ss and at most 15.32 ns at tt and ff over -40, 27
+and 85 C (build/signoff/hb-after-core). 17.5 uA gave 21.22 ns but cost the
+folded cascode its headroom at 1.62 V: 56.30 dB of swing gain at ss and
+85 C. The plan's 17 ns at ss therefore needs a redrawn OTA. The ota bench
+now runs every copy on an IB1 output, the current of OTA1; at ss it gives
+64.08 dB of gain and 60.56 dB of swing gain at 85 C (build/signoff/lead-ota-ss).
+
+32 Input steps in a held integrator
+===================================
+
+The first long-P2 settle bench let the input square wave change twice
+more inside each long P2. Each 1 V differential input step moved I1 by
+about 0.4 mV through the open input switches, so I1 was not flat at the
+end of the long phase and the check on the settled value failed
+(build/signoff/hb-new-ss85). The input and y1 are now held through each
+long P2, which then sees exactly one input change, as a normal P2 does. I1
+then stays within 2 uV over the last 100 ns (build/signoff/hb-new2-ss85).
+
+33 P2 edge under way at the end-of-P2 reading
+=============================================
+
+At ss and 85 C, 0.2 ns before P2 crosses mid-supply, P2 is already at
+1.43 V and the summing-node switch has moved I1 by 0.1 to 0.4 mV,
+depending on the level of I1 (build/signoff/hb-new2-ss85). The settled
+value of a long P2 is therefore read 1 ns before that crossing. The step
+error of the settle bench and the coefficient c of settle2 are still read
+0.2 ns before it, because that is the charge that the next phase takes.
+
+34 Settle bench operating point at ss with KLU
+==============================================
+
+With OTA1 on 15 uA the settle bench of signoff/sevdel.toml found no
+operating point at ss and -40 C (dynamic gmin, true gmin and source
+stepping all failed, build/signoff/lead-settle-ssm40), while the same
+circuit in signoff/core.toml, whose deck lists the blocks in another
+order, converged. The same deck without KLU converges without any
+stepping (build/signoff/lead-op). The settle and settle2 benches are short,
+so they now use ngspice's default sparse solver.
+
+35 Wake precharge that does not hold
+====================================
+
+The wake bench now prints the worst distance of each integrator output
+common mode from VCM while RST is high (rst_cm1_mv, rst_cm2_mv, from 20 ns
+after RST rises to its fall). In the nominal wake of the extracted core it
+is 393 and 468 mV at ss and 347 and 419 mV at tt (build/signoff/
+hc-wake-ss-base, hc-wake-tt-base, OTA1 on 10 uA). Probing the OTA and the
+CMFB in those runs shows two causes, both inside the drawn cells.
+
+- Start-up order. PD falls about 0.09 us after EN. The top source line
+  VBT and the cascode line VCP reach their levels 0.16 to 0.2 us after EN,
+  the replica's VBR follows at 0.2 to 0.25 us and the VBC buffer at 0.25
+  to 0.33 us. For about 100 ns the top sources conduct while CMC, tied to
+  VBC by RST, is near 0.1 V, so the CMC sinks are off and the outputs rise
+  to 1.29 V (I1) and 1.37 V (I2) against the RST switches.
+- Static error. With every line settled, VBC sits about 6 mV below the CMC
+  that balances the OTA at ss, and the RST output switches cannot sink the
+  current that the CMC sinks then lack. The outputs stay 55 to 90 mV above
+  VCM to the end of RST, and the CMFB walks that in at 0.62 of the error a
+  cycle, which is most of the 0.68 us wake at ss. A VBC error reaches the
+  outputs about three times over (+83 mV injected at the VBC buffer put I2
+  at 1.153 V when RST fell, -83 mV at 0.644 V).
+
+A VBC buffer tail four times larger left the excursion at 400 and 473 mV,
+because the buffer waits for VBR, and one more cycle of RST left I2 at
+0.955 V when RST fell and would add 62.5 ns to every wake (scratch copies,
+build/scratch/hc/s1 and s2). The fix belongs to the drawn OTA and CMFB:
+release VBT and VCP only once VBR and VBC are up, and stop forcing CMC to
+VBC while the output switches hold the outputs. It is not drawn yet, and
+the item is open in signoff/pending (wake-precharge).
+
+36 Stage-2 servo with more range at ss
+======================================
+
+A fixed-seed Monte Carlo of the extracted OTA with its bias cell at ss
+(30 seeds, outputs held at 0.9 V, scratch decks in build/scratch/hc/mc)
+gives the CMC that balances the outputs less the VBC that the buffer
+delivers, the error that the servo must remove: mean +2.6 mV, sigma
+20.9 mV. The servo's second stage, a PMOS pair on a saturated 8 uA tail,
+has a gain of 0.21 and a range of -41 to +29 mV at ss (DC sweep,
+build/scratch/hc/dc2), because the tail is left 0.13 to 0.17 V there.
+
+A second stage built as two PMOS mirrors of the stage-1 load, one from X
+and one from Y, on a 64 uA tail that only limits the current, gave -316
+to +114 mV and a gain of 0.85 to 1.06. With it the loop gain rose three to
+four times, and even with CH doubled to 6.4 pF, equal RST sinks on X and
+Y, 1 um hold switches and HOLD ended four P1 edges after RST, VCMR stepped
+by 64 to 80 mV when HOLD fell and I2 undershot: the nominal wake at ss
+took 1.312 us (build/scratch/hc/mm1-ss-nominal). The change was
+withdrawn (kept as build/scratch/hc/cmservo_v2.spice). The next attempt
+is a loop with about a third of that unity-gain frequency. With the servo
+of note 28 the two fixed-seed mismatch samples at ss wake in 0.982 and
+0.940 us and the nominal run in 0.692 us, but a replica offset of four
+sigma (+83.4 and -83.4 mV, set with the wake deck's replica_offset)
+takes the wake to 1.065 and 1.002 us with the servo at the end of its
+range (signoff sim, build/signoff/hc-wake-offset and hc-wake-mm, 21
+December 2026, OTA1 on 15 uA).
+
+37 Latch bench run time
+=======================
+
+The latch bench spent 80 to 103 s on 800 decisions over +/-50 mV at
+0.25 mV a cycle with a 1 ns step limit, 91 CPU-minutes over the 90 runs of
+CI. A coarse ramp of 2 mV a cycle now finds the threshold, and a ramp of
+0.25 mV a cycle over 12 mV around it, up and down, measures it in the
+same sample, with no step limit. Only the sources are altered between the
+two, so the mismatch draw is kept. A run takes 9 to 15 s, and the offsets
+agree with the whole ramp within 0.02 mV at tt, ss and ff
+(build/signoff/ha-latch). post_latch fails when the ramp moves by more
+than 0.26 mV between decisions.
+
+38 Option comparison voided by a circuit change
+===============================================
+
+A full dc run at ss with bypass and trtol 14 (build/signoff/ha-dc-ss-cut)
+was compared with a baseline started 47 minutes earlier, but the servo
+netlist changed in between and cm_gap went from 3.0 to 27.6 mV. Two runs
+that compare simulator options now take one copy of the cells and header
+(section 5 of the run-time notes).

@@ -305,3 +305,76 @@ The cases raised on the revised plan are listed below.
        fixed seeds, so the row stays. The dc bench prints the worst and
        rms distance of wrong decisions (flash_worst_mv, flash_rms_mv).
      - dc bench.
+
+6 Review of the drawn core
+==========================
+
+A review of the circuit against its netlists and the data of the
+fresh-clone CI run of commit f0437b3 raised the cases below. D9 is carried
+by the real-number model, whose stage decks step one path at a time, and
+D10 and D11 by the work on loop stability and the datasheet that follows
+it. All three are listed in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D7
+     - In the nominal wake at ss both output common modes rose to 1.18 to
+       1.24 V while RST tied them to VCM and were 0.12 V high when RST
+       fell. The servo starts only when HOLD falls, and its second stage
+       had a gain of 0.16 at ss. With a replica offset of the size the ss
+       mismatch samples need, the wake took 1.06 to 1.11 us.
+     - high
+     - The cause was found inside the drawn OTA and CMFB (design note
+       35): the top sources start before VBR and VBC, so CMC, tied to VBC
+       by RST, leaves the sinks off, and a settled VBC error reaches the
+       outputs three times over. The fix needs the OTA and CMFB redrawn
+       and is open (wake-precharge). A servo with -316 to +114 mV of range
+       at ss woke in 1.312 us and was withdrawn (design note 36). With the
+       servo of note 28 the two ss mismatch samples wake in 0.982 and
+       0.940 us, and a four-sigma replica offset in 1.065 and 1.002 us
+       (wake-4sigma, servo-range-ss open).
+     - wake bench: rst_cm1_mv and rst_cm2_mv; rows wake, wake_fast,
+       wake_mismatch and wake_mismatch_fast (two samples at ss); design
+       run with replica_offset.
+   * - D8
+     - The settle row was timed against I1 at the end of P2. At ss and
+       85 C the output was still 0.72 to 0.81 mV from its settled value
+       there, and against that value the step took 24.55 to 24.93 ns.
+     - high
+     - The settle and settle2 benches hold one P2 of each sign two clock
+       periods longer and time the step against I1 (I2) at the end of it,
+       and fail when it still moves (design notes 31 to 33). On 10 uA the
+       drawn core took 25.02 ns at ss and 85 C. OTA1 now runs on 15 uA,
+       which gives 22.22 ns there (2.78 ns of margin); 17.5 uA cost the
+       swing gain, so the plan's 17 ns needs a redrawn OTA.
+     - settle bench in both configurations, row settle at nine points;
+       known-answer tests of the measurement with the settled value
+       beyond the window.
+   * - D9
+     - Cancellation is gated on c alone, which mostly cancels in the
+       leakage 1 - a g1/c, while g1 and a are not gated.
+     - medium
+     - Carried by the model: its stage decks give g1, a, b and c one path
+       at a time, and a row will hold the leakage within 0.5%. settle2_c
+       stays printed as out of reach with its three recorded attempts.
+     - model bench (signoff/pending, model).
+   * - D10
+     - The stability of the stage-2 servo loop and of the VBC and VCMI
+       buffers is never shown.
+     - medium
+     - Carried by the next step: a loop-gain or step bench of each loop at
+       every corner and temperature, with a row.
+     - signoff/pending, loop-stability.
+   * - D11
+     - The power-down current is read only before the first enable.
+     - medium
+     - Carried by the next step: read it after EN falls as well and print
+       the larger.
+     - signoff/pending, pd-after-burst.

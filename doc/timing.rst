@@ -144,3 +144,156 @@ the machine during it. Before it, two .ci/run were started by mistake in
 one folder, /work/ci8, which was cloned again under the first; both were
 stopped after about 12 minutes and their log was not used.
 
+
+5 Profile of a whole-modulator run
+==================================
+
+The dc deck was cut to 30 cycles (1.885 us, wake included) at ss on the
+merged extracted core and run with ``rusage all`` on 21 December 2026,
+with four to six other ngspice runs on the machine
+(build/signoff/ha-prof/base.sp). The table lists where the time went.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Run time
+     - 578 s, 19.3 s a cycle
+   * - Accepted time points
+     - 8488, 283 a cycle
+   * - Rejected time points
+     - 2953, 26% of all
+   * - Newton iterations
+     - 55392, 4.9 a time point
+   * - Device evaluation (load)
+     - 441 s, 76%
+   * - LU factor and solve
+     - 77 s, 13%
+   * - Truncation error
+     - 17 s, 3%
+   * - Equations
+     - 7941 for 1448 transistors
+
+The 1 ns step limit (TMAX, from ``tran 1n``) sets only 47 of the 283 time
+points of a cycle. The rest lie in two bursts of 7 to 9 ns after each
+clock edge, at steps of 25 to 100 ps, while the clock generator, the
+latches, the 3-bit DAC decoder and the servo's flip-flops switch in turn
+(P2 fall, STB at 2.5 ns, Y1 and T at 3.3 ns, P1D at 5.1 ns after the
+rising CLK edge). Device evaluation is the cost, and it is spread over
+the transistors by count: the clock generator holds 393, the 3-bit DAC
+252, the servo 197 and the eight latches 344 of the 1448, against 99 and
+115 in the two integrators. Each transistor model carries source, drain
+and three body-network nodes, so the matrix has 5.5 equations a
+transistor. A clock edge of 150 ps adds a breakpoint, which costs about
+ten short steps an edge. The string and the extracted core's wiring
+capacitors are linear and cost little.
+
+The cost of each tolerance was measured on a 20-cycle cut of the same
+deck (build/signoff/ha-prof). The table lists the result against the
+deck as it stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Accepted points
+     - Rejected points
+     - Iterations
+     - Run time
+   * - none (reltol 3e-4, TMAX 1 ns)
+     - 5674
+     - 1980
+     - 37150
+     - 390 s
+   * - bypass = 1
+     - 5635
+     - 1926
+     - 36897
+     - 333 s
+   * - trtol 14 (default 7)
+     - 4103
+     - 1117
+     - 29351
+     - 284 s
+   * - TMAX 5 ns (30 cycles)
+     - -11%
+     - +2%
+     - -4.5%
+     - not faster
+
+Every change of the integration moves the first latch decision, which is
+taken on an integrator held in reset, so two runs that differ in any
+option follow different code sequences from cycle 0. A change of options
+can therefore be judged only on the figures of a whole record and on the
+wrong flash decisions, not cycle by cycle.
+
+A full 256-cycle dc run at ss took 93 minutes of wall time with the deck
+as it stands (build/signoff/ha-dc-ss-base, 77735 time points, 20.3 s a
+cycle with six to eight runs on the machine). With bypass and trtol 14
+the run took 58.5 minutes (build/signoff/ha-dc-ss-cut, 56101 time points,
+12.8 s a cycle), but that run simulated a different revision of the
+stage-2 servo, so its figures do not judge the options, and the options
+are not in the decks. Both settings were then run for 24 cycles on that
+revision's netlist (build/signoff/ha-ab): 462 s against 303 s, and the I2
+common mode against the taps' mid-point agreed within 1.5 mV at each of
+the last ten strobes, so the 27.6 mV gap of that run came from the servo
+revision. A full record on one netlist with and without the options is
+still needed before they go into the dc and sine decks.
+
+6 Latch bench
+=============
+
+The latch bench ramped the input from -50 to +50 mV and back at 0.25 mV
+a cycle, 800 decisions, with a 1 ns step limit. A run took 80 to 103 s,
+with 134 time points a cycle. Without the step limit it took 68 s with
+the same threshold. The bench now finds the threshold with a coarse ramp
+of 2 mV a cycle and then measures it on a ramp of 0.25 mV a cycle over
+12 mV around it, up and down, 146 decisions in all. The offset is the
+same mean of the rising and falling flips at the same resolution. The
+table lists both benches on the same samples (build/signoff/ha-latch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - Whole ramp, mV
+     - Coarse and fine ramps, mV
+     - Run time, s
+   * - tt, nominal
+     - 0.000
+     - -0.014
+     - 80 and 15
+   * - tt, seed 1
+     - 16.000
+     - 15.986
+     - 103 and 15
+   * - tt, seed 2
+     - -2.500
+     - -2.514
+     - 80 and 9
+   * - ss, seed 1
+     - 15.875
+     - 15.871
+     - 93 and 15
+   * - ff, seed 1
+     - 15.750
+     - 15.732
+     - 85 and 13
+
+The differences are below 0.02 mV, within the ramp's step.
+
+7 Order of the runs
+===================
+
+signoff starts every run of the locked rows before any run of the
+project's rows, so row stage2_mismatch, the first of the project's rows,
+starts only when a core frees after the last locked run has started (the
+30 latch runs at tt, the settle, ota, wake and start runs, the logic and
+the flow). A list-scheduling model of the rows on eight cores, with the
+run times of the fresh-clone CI run, gives 92 minutes with the present
+order and 120 minutes with stage2_mismatch last. No order of the
+project's rows starts it earlier, so the wall time falls only with the
+run time of the locked runs and of the dc runs themselves. With the
+shorter latch bench the model gives 86 minutes, stage2_mismatch starting
+16 instead of 22 minutes in, and 534 instead of 606 CPU-minutes.

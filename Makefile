@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/sevdel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps tables bench dc dc-mismatch wake settle settle2 dac3 ota latch start sndr layout rtl test signoff check clean
+.PHONY: deps tables bench dc dc-mismatch wake wake-offset settle settle2 dac3 ota latch start sndr layout rtl test signoff check clean
 
 # ---------------------------------------------------------------- set-up
 deps:
@@ -32,6 +32,11 @@ dc wake settle settle2 dac3 ota latch start: deps
 # CI; tt and ff are run here, outside CI (doc/corners.rst).
 dc-mismatch: deps layout
 	signoff sim $(CONFIG) dc --corner $(CORNER) --samples 2 --out build/signoff/dc-mismatch-$(CORNER)
+
+# The wake at ss with the stage-2 replica offset moved by four sigma
+# (20.9 mV sigma, 30 fixed seeds) either way: a design run, outside CI.
+wake-offset: deps layout
+	signoff sim $(CONFIG) wake --corner ss --samples 0 --at replica_offset=0.0834,-0.0834 --out build/signoff/wake-offset
 
 # ---------------------------------------------------------------- layout
 # The leaf GDS of the core go to build/layout, with Magic's extraction of

@@ -711,3 +711,48 @@ decision was 37.9 mV from its threshold, with the I2 common mode 30.5 mV
 above the taps' mid-point (design note 27). The servo is the last block of
 the netlist, so adding it left those draws unchanged, and the same samples
 now give 0 and 0.
+
+7 Wake under mismatch
+=====================
+
+Row wake_mismatch holds wake.t_us at 1 us in two fixed-seed mismatch
+samples at ss in CI. The same two samples at tt and ff were run once
+outside CI, with the nominal run beside them (signoff sim
+signoff/sevdel.toml wake --corner tt,ff --samples 2, build/signoff/
+lead-wake-mm-ttff, 21 December 2026, circuit of commit e0ede7a with OTA1
+on 15 uA), and the ss figures come from build/signoff/hc-wake-mm (the
+same circuit). The table lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal, us
+     - Sample 1, us
+     - Sample 2, us
+     - CM1 and VCMR at the end, sample 2, V
+   * - tt
+     - 0.353
+     - 0.908
+     - 1.222
+     - 0.947 and 0.943
+   * - ss
+     - 0.692
+     - 0.982
+     - 0.940
+     - VCMR 0.924, at the end of its range
+   * - ff
+     - 0.242
+     - 0.816
+     - 1.128
+     - 0.943 and 0.949
+
+Sample 2 misses 1 us at tt and ff. In it the first integrator's own
+common mode ends 43 to 47 mV above VCM, the offset of its replica and VBC
+buffer, which no servo removes, and the second integrator's common mode is
+brought in by a servo near the end of its range. Both come back to the
+precharge that does not hold (design note 35): the wake starts from a
+common-mode error about three times the replica's offset and is walked in
+by the CMFB. The misses are listed in signoff/pending (wake-mismatch-ttff).
+The power-down current of these runs is at most 2.43 uA at ff, and the
+converting power at tt is 3.72 to 4.07 mW.

@@ -108,8 +108,11 @@ clock has stopped. For 4.5 cycles after EN is synchronized, RST ties the
 summing nodes to VCMI, the integrator outputs to VCM and CMC to VBC, so each
 feedback capacitor holds VCM - VCMI and the CMFB starts from its operating
 charge. The OTA's top and cascode gate lines, pulled to VDDA in power-down,
-are brought down by 40 and 20 uA branches, so they and the replica that
-makes VBC have settled before RST falls.
+are brought down by 40 and 20 uA branches. They settle 0.16 to 0.2 us
+after EN, and the replica and the VBC buffer only after them, so during
+RST the integrator outputs rise 0.35 to 0.47 V above VCM against the RST
+switches, and the CMFB walks them in after RST falls (design note 35,
+open in signoff/pending).
 
 The CMFB of stage 2 takes its reference VCMR from cmservo instead of VCM.
 The servo integrates the difference between the I2 common mode and
@@ -148,7 +151,7 @@ The leaf blocks are listed below.
      - constant-gm core on res_high_po, start-up, power-down, VCMI buffer
    * - ota
      - spice/ota.spice
-     - folded cascode, lvt PMOS input pair, boosted NMOS cascodes, VBC replica and buffer (634 uA with its CMFB at tt)
+     - folded cascode, lvt PMOS input pair, boosted NMOS cascodes, VBC replica and buffer (634 uA with its CMFB at tt on 10 uA, the current of OTA2; OTA1 runs on 15 uA)
    * - cmfb
      - spice/cmfb.spice
      - switched-capacitor CMFB with its wake precharge

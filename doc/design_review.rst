@@ -339,7 +339,9 @@ it. All three are listed in signoff/pending until then.
        at ss woke in 1.312 us and was withdrawn (design note 36). With the
        servo of note 28 the two ss mismatch samples wake in 0.982 and
        0.940 us, and a four-sigma replica offset in 1.065 and 1.002 us
-       (wake-4sigma, servo-range-ss open).
+       (wake-4sigma, servo-range-ss open). Outside CI the same samples
+       wake in 0.908 and 1.222 us at tt and 0.816 and 1.128 us at ff
+       (wake-mismatch-ttff, open).
      - wake bench: rst_cm1_mv and rst_cm2_mv; rows wake, wake_fast,
        wake_mismatch and wake_mismatch_fast (two samples at ss); design
        run with replica_offset.

@@ -233,13 +233,12 @@ as it stands (build/signoff/ha-dc-ss-base, 77735 time points, 20.3 s a
 cycle with six to eight runs on the machine). With bypass and trtol 14
 the run took 58.5 minutes (build/signoff/ha-dc-ss-cut, 56101 time points,
 12.8 s a cycle), but that run simulated a different revision of the
-stage-2 servo, so its figures do not judge the options, and the options
-are not in the decks. Both settings were then run for 24 cycles on that
-revision's netlist (build/signoff/ha-ab): 462 s against 303 s, and the I2
-common mode against the taps' mid-point agreed within 1.5 mV at each of
-the last ten strobes, so the 27.6 mV gap of that run came from the servo
-revision. A full record on one netlist with and without the options is
-still needed before they go into the dc and sine decks.
+stage-2 servo, so its figures do not judge the options. Both settings
+were then run for 24 cycles on that revision's netlist
+(build/signoff/ha-ab): 462 s against 303 s, and the I2 common mode
+against the taps' mid-point agreed within 1.5 mV at each of the last ten
+strobes, so the 27.6 mV gap of that run came from the servo revision.
+Section 8 gives the full records on one netlist.
 
 6 Latch bench
 =============
@@ -297,3 +296,91 @@ project's rows starts it earlier, so the wall time falls only with the
 run time of the locked runs and of the dc runs themselves. With the
 shorter latch bench the model gives 86 minutes, stage2_mismatch starting
 16 instead of 22 minutes in, and 534 instead of 606 CPU-minutes.
+
+8 Integration options on a full record
+======================================
+
+Two full 256-cycle dc runs at ss were made by hand on the cells and header
+of the baseline run above (build/signoff/ha-dc-ss-base), one with
+``bypass=1`` and ``trtol=14`` and one with ``trtol=14`` alone, side by side
+with two to seven other runs on the machine (build/signoff/lead-prof,
+21 December 2026, 06:12 to 07:16 UTC). The table lists their figures
+against the baseline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Time points
+     - Run time
+     - Wrong flash decisions
+     - Worst, mV
+     - rms, mV
+     - stage2_errors
+   * - as in the deck
+     - 77735
+     - 93 min
+     - 7
+     - 2.5
+     - 1.8
+     - 0
+   * - bypass and trtol 14
+     - 71084
+     - 50 min
+     - 28
+     - 18.6
+     - 7.1
+     - 0
+   * - trtol 14
+     - 71367
+     - 64 min
+     - 20
+     - 25.3
+     - 8.4
+     - 0
+
+On the whole record trtol 14 saves only 8% of the time points; most of
+the difference in run time is the load on the machine, which fell while
+these runs were made. Both settings make three to four times as many wrong
+flash decisions, up to 25 mV from their thresholds, against a stage-2
+check whose guard is 36 mV. The decks keep the default trtol and no
+bypass. The run time of a whole-modulator run is set by the digital
+blocks (section 5), and a cut at that cause needs fewer switching
+transistors in the clock generator, the 3-bit DAC decoder and the servo's
+hold counter.
+
+9 Fresh-clone run on the Intel machine
+======================================
+
+The fresh-clone .ci/run of commit e0ede7a (CI10; 21 December 2026, from
+07:17 UTC, empty HOME, CI=true) ran on this session's machine, an 8-core
+Intel Xeon at 2.0 GHz under KVM with 23 GB of memory. The installs, the
+tables, the 333 tests (61 s) and the layout took about 6 minutes.
+signoff/core.toml ended SIGNOFF PASS after about 13 minutes, its spec
+runs taking 799 s (166 s in CI9), because the settle bench now runs
+1.59 us without KLU and the ota bench has seven bias cells.
+signoff/sevdel.toml started at 07:36 UTC with the four nominal
+whole-modulator runs. Every locked run had started by 08:03 UTC, when the
+two stage2_mismatch samples began, 46 minutes after the start of the run.
+At 08:12 UTC each nominal dc run had used 36 CPU-minutes in 37 minutes,
+and at 08:47 UTC 70 CPU-minutes, with the mismatch samples at 43, and
+none of the six had ended.
+The full dc run at ss took 93 minutes on this machine with six to eight
+runs beside it (section 5), so the nominal runs end about 95 minutes
+after 07:35 and the mismatch samples about 95 minutes after 08:03: the
+whole run would take about 140 minutes, past CI's limit of 120. The run
+was stopped at 08:47 UTC, 90 minutes in, when the session had to end, and its
+CPU-minutes were not counted. The figures of the runs that had ended are
+in the README's results table as CI10.
+
+The same work took 102 minutes on the AMD machine of the run of f0437b3,
+so this machine runs the whole-modulator benches about 1.4 times slower.
+The latch bench's cut (section 6) saves about 75 CPU-minutes, and the
+settle bench's longer, non-KLU deck adds about 50. What sets the wall time
+is the chain of the stage2_mismatch samples, which start only after every
+locked run has started, and the run time of a whole-modulator run itself,
+which the options of section 8 do not shorten without losing decision
+accuracy. A run of CI under an hour on this machine needs the
+whole-modulator runs about twice as fast, which means fewer switching
+transistors in the digital blocks (section 5) with the same function and
+timing.

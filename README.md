@@ -31,46 +31,59 @@ one order and needs no calibration.
 
 ## Results
 
-The figures below come from the fresh-clone .ci/run of commit 306008f on
-21 December 2026 (CI9 in doc/timing.rst, 51.8 minutes, exit 0).
-signoff/core.toml ended SIGNOFF PASS, and signoff/sevdel.toml ended
-SIGNOFF OPEN with only the rows of signoff/pending failing. Every
-whole-part bench simulates the extracted core (ota, cmfb and int1_sc, fingers merged) with
+The figures below come from the runs named in the Run column, which the
+table after it lists. The circuit of this revision gives OTA1 15 uA and
+times the settling against the settled value. Its fresh-clone .ci/run
+(CI10) was stopped after 90 minutes, before its whole-modulator runs had
+ended (Whole-modulator run times, section 9), so the rows of the dc and sine benches
+and the project rows that start after them still give the figures of CI9,
+on the circuit before, with OTA1 on 10 uA. Every whole-part bench
+simulates the extracted core (ota, cmfb and int1_sc, fingers merged) with
 the other blocks on their schematics; the rows marked extracted are judged
 on the extracted core alone in signoff/core.toml. Each figure is the worst
 over the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C), the
 temperatures and the mismatch samples that the row names.
 
-| Row | Limit | Result | Worst at | Source |
-| --- | --- | --- | --- | --- |
-| SNDR at -6 dBFS, 4096 cycles | >= 56 dB | not built | | model |
-| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.036% | ss | extracted core |
-| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 60.42 dB (51.80 dB in the run of 8168b9c, design note 27) | tt | extracted core |
-| First-integrator settling to 0.5% | <= 25 ns | 23.89 ns | ss 85 C | extracted |
-| OTA DC gain | >= 60 dB | 69.69 dB | ss 85 C | extracted |
-| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 70.61 deg | tt -40 C | extracted |
-| OTA common-mode loop phase margin | >= 45 deg | 81.29 deg | ff -40 C | extracted |
-| Core DRC (KLayout and Magic), LVS | 0, match | 0, match | ota, cmfb, int1_sc | extracted |
-| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 5.4 mV) | ff | extracted core |
-| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 23.9 mV, 11.7 mV rms) | ss sample 2 | extracted core |
-| 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic |
-| Stage-2 coefficient c | <= 0.5% | 0.66% (open) | ss -40 C | extracted core |
-| I2 common mode against the taps' mid-point | <= 5 mV | 5.05 mV (open) | ff | extracted core |
-| Strobe after the P2D fall | >= 0.2 ns | 0.54 ns | ff -40 C | extracted core |
-| Shortest P1 or P2 pulse | >= 20 ns | 27.32 ns | ss | extracted core |
-| Latch offset sigma, 30 samples | <= 15 mV | 7.70 mV (7.35 ss, 7.74 ff) | tt | schematic |
-| Flash static error, rms, 3 samples | <= 15 mV | 9.96 mV | tt | schematic |
-| String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic |
-| Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic |
-| Wake-up from EN | <= 1 us | 0.680 us | ss | extracted core |
-| Wake-up, stretch | <= 0.5 us | 0.680 us (missed, stretch) | ss | extracted core |
-| Supply power | <= 5 mW | 3.03 mW | tt | extracted core |
-| Power-down current | <= 5 uA | 2.46 uA | ff | extracted core |
-| Bias start-up after a supply ramp | <= 1 us | 0.008 us | ss -40 C | schematic |
-| OTA gain over a 0.25 V swing | >= 60 dB | 66.73 dB | ss 85 C | extracted core |
-| Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic |
-| Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic |
-| Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic |
+| Row | Limit | Result | Worst at | Source | Run |
+| --- | --- | --- | --- | --- | --- |
+| SNDR at -6 dBFS, 4096 cycles | >= 56 dB | not built | | model | |
+| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.036% | ss | extracted core | CI9 |
+| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 60.42 dB | tt | extracted core | CI9 |
+| First-integrator settling to 0.5% of the settled value | <= 25 ns | 22.235 ns (22.189 ns whole part) | ss 85 C | extracted | CI10 |
+| OTA DC gain, at OTA1's 15 uA | >= 60 dB | 64.08 dB | ss 85 C | extracted | CI10 |
+| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 73.13 deg | tt -40 C | extracted | CI10 |
+| OTA common-mode loop phase margin | >= 45 deg | 82.50 deg | ff -40 C | extracted | CI10 |
+| Core DRC (KLayout and Magic), LVS | 0, match | 0, match | ota, cmfb, int1_sc | extracted | CI10 |
+| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 5.4 mV) | ff | extracted core | CI9 |
+| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 23.9 mV, 11.7 mV rms) | ss sample 2 | extracted core | CI9 |
+| 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic | CI10 |
+| Stage-2 coefficient c | <= 0.5% | 0.66% (out of reach, three attempts) | ss -40 C | extracted core | settle2 ss |
+| I2 common mode against the taps' mid-point | <= 5 mV | 5.05 mV (out of reach, three attempts) | ff | extracted core | CI9 |
+| Strobe after the P2D fall | >= 0.2 ns | 0.5425 ns | ff -40 C | extracted core | CI10 |
+| Shortest P1 or P2 pulse | >= 20 ns | 27.33 ns | ss | extracted core | CI10 |
+| Latch offset sigma, 30 samples | <= 15 mV | 7.69 mV (7.35 ss, 7.74 ff in CI9) | tt | schematic | CI10 |
+| Flash static error, rms, 3 samples | <= 15 mV | 9.96 mV (tt in CI10 gives the same) | tt | schematic | CI9 |
+| String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic | CI9 |
+| Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI9 |
+| Wake-up from EN | <= 1 us | 0.692 us | ss | extracted core | CI10 |
+| Wake-up, stretch | <= 0.5 us | 0.692 us (missed, stretch) | ss | extracted core | CI10 |
+| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.982 us (0.940 us timed against a servo at the end of its range) | ss sample 1 | extracted core | CI10 |
+| Output common modes from VCM during RST (printed) | | 463 mV | ss, I2 | extracted core | CI10 |
+| Supply power | <= 5 mW | 3.72 mW | tt | extracted core | CI10 |
+| Power-down current | <= 5 uA | 2.45 uA | ff | extracted core | CI10 |
+| Bias start-up after a supply ramp | <= 1 us | 0.0087 us | ss -40 C | schematic | CI10 |
+| OTA gain over a 0.25 V swing | >= 60 dB | 60.56 dB | ss 85 C | extracted core | CI10 |
+| Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic | CI10 |
+| Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic | CI10 |
+| Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic | CI10 |
+
+The runs are listed below.
+
+| Run | What it is |
+| --- | --- |
+| CI10 | fresh-clone .ci/run of commit e0ede7a, 21 December 2026, 07:17 UTC: signoff/core.toml ended SIGNOFF PASS, and the locked short rows of signoff/sevdel.toml finished before the run was stopped |
+| CI9 | fresh-clone .ci/run of commit 306008f, 21 December 2026, 00:05 UTC, 51.8 minutes, exit 0, on the circuit with OTA1 on 10 uA |
+| settle2 ss | signoff sim signoff/sevdel.toml settle2 --corner ss on this circuit (build/signoff/lead-settle2-ss) |
 
 What is not met or not built is listed in signoff/pending with its reason,
 so the last line of a run is SIGNOFF OPEN, which is not a sign-off.
@@ -124,6 +137,7 @@ Other targets are listed below.
 | make wake CORNER=ff | wake bench: enable to settled bias, converting power, power-down current |
 | make dc, settle, settle2, dac3, ota, latch, start | one bench at CORNER |
 | make dc-mismatch CORNER=tt | the dc bench with two fixed-seed mismatch samples; CI runs them at ss (row stage2_mismatch), tt and ff run here (doc/corners.rst) |
+| make wake-offset | the wake at ss with the stage-2 replica offset moved by four sigma either way, a design run outside CI |
 | make test | pytest of the measurement code and the logic replay |
 | make check | tables, tests and layout, then `signoff run` on every configuration in signoff/ |
 | make sndr | not built yet (signoff/pending) |

@@ -4,7 +4,6 @@
 CORNER  ?= tt
 PYTHON  ?= python3
 CONFIG  := signoff/sevdel.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: deps tables bench dc dc-mismatch wake wake-offset settle settle2 dac3 ota latch start sndr layout rtl test signoff check clean
 
@@ -58,13 +57,17 @@ rtl:
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-# One configuration at a time: two side by side ran sixteen ngspice jobs,
-# whose extracted OTA benches need about 2 GB each, and the kernel killed
-# some of them for memory.
+# The drawn core's configuration runs beside the whole part's, niced, so
+# that its 18 short runs fill the cores that the whole part leaves idle
+# while its last long runs finish, and the whole part's runs keep the cores
+# they need. Both logs are printed, the core's after the whole part's.
 signoff: deps layout
-	@status=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; signoff run $$config || status=1; \
-	done; \
+	@mkdir -p build; status=0; \
+	echo "== signoff run signoff/core.toml (beside the whole part, log below)"; \
+	nice -n 10 signoff run signoff/core.toml > build/signoff-core.log 2>&1 & core=$$!; \
+	echo "== signoff run signoff/sevdel.toml"; signoff run signoff/sevdel.toml || status=1; \
+	wait $$core || status=1; \
+	echo "== signoff run signoff/core.toml"; cat build/signoff-core.log; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: tables test layout signoff

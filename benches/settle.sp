@@ -16,6 +16,11 @@ first-integrator settling on a 0.5 V differential step, loaded by stage 2 and th
 .include spice/latch.spice
 .include spice/int2_sc.spice
 .include spice/cmservo.spice
+.include spice/ginv.spice
+.include spice/gnand2.spice
+.include spice/gnor2.spice
+.include spice/gnor3.spice
+.include spice/gdffr.spice
 
 * ------------------------------------------------------------------
 * Timing

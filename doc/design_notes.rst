@@ -588,3 +588,87 @@ was compared with a baseline started 47 minutes earlier, but the servo
 netlist changed in between and cm_gap went from 3.0 to 27.6 mV. Two runs
 that compare simulator options now take one copy of the cells and header
 (section 5 of the run-time notes).
+
+39 Whole-modulator runs held up by the kit cells of the logic
+==============================================================
+
+A whole-modulator run at ss took 93 minutes on the CI machine, and CI
+could not finish within its limit. The clock generator, built of kit
+cells, was the cause. Run alone at ss with its loads for 24 cycles
+(build/scratch/rt, clkgen alone), it needed 281 time points a cycle, as
+many as the whole modulator. Its kit delay cells put four stages in each
+of nine cells, 36 transitions one after another on every clock edge. Its
+393 transistors, the servo's six flip-flops and the latches' output cells
+were 1000 of the modulator's 1448 transistors, and device evaluation was
+76% of a run (run-time notes, section 5). For one measurement only, the
+clock generator was replaced by sources at its ss edge times: the
+24-cycle cut then took 179 s instead of 366 s. No product netlist has
+such sources.
+
+The logic now uses the project's own gates, one file each: ginv, gnand2,
+gnor2, gnor3 and gdffr. Each has one device for each input in each
+network, with junction areas, and hvt PMOS as in the kit cells. A driver
+is one device of the summed width, not four parallel fingers. gdffr is a
+static master-slave flip-flop with a reset. Its master PMOS takes CK
+itself, so a flip-flop fed by another flip-flop of the same register
+takes the old value, and each register shares one pair of clock
+inverters. In the clock generator, each kit delay cell is now an RC
+element (rdly): an inverter, a res_high_po resistor, a MIM capacitor and
+a second inverter. The five-cell chain before P1 is a single element. The
+synchronizer, the wake count and the servo's HOLD count use gdffr. The
+latch's strobe driver keeps the kit buf_4's sizes, in two explicit
+stages. Its SR latch is now two inverters on OL and OR and two NOR gates.
+As with the old buffers, the inverters keep the load that depends on Q
+off the regenerative nodes.
+
+The edges stay within 0.15 ns of the old ones. The table lists the
+intervals in ns, from the clock generator alone with its loads, at each
+corner (old, then new).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - ss
+     - tt
+     - ff
+   * - P1D fall after P1 fall
+     - 0.63, 0.65
+     - 0.41, 0.42
+     - 0.32, 0.31
+   * - P2 rise after P1D fall
+     - 2.37, 2.30
+     - 1.33, 1.36
+     - 1.05, 1.17
+   * - STB rise after P2D fall
+     - 1.61, 1.59
+     - 0.91, 0.95
+     - 0.67, 0.73
+   * - P1 rise after STB rise
+     - 2.68, 2.82
+     - 1.61, 1.79
+     - 1.32, 1.46
+   * - P2 width
+     - 28.25, 28.35
+     - 29.50, 29.52
+     - 29.89, 29.82
+   * - P1 width
+     - 26.32, 26.14
+     - 28.35, 28.05
+     - 28.93, 28.70
+
+One failure was met on the way. With svt PMOS in the gates, the clock
+generator alone drew 2.19 uA in power-down at ff and 85 C, against 0.63 uA
+for the kit cells, because its drivers' PMOS leaked. With hvt PMOS it
+draws 0.52 uA. The synchronizer's flip-flops have no reset, and their
+operating point may hold a one: in a run whose EN rises before the first
+falling clock edge, the synchronized enable can then rise one edge early.
+The benches that time the wake raise EN only after the synchronizer has
+taken a zero, and the dc and sine records start 16 cycles after EN.
+
+Mismatch is drawn device by device in netlist order, so with the new
+devices every fixed-seed sample is a different part. Latch offset sigma
+is 9.28 mV on the new 30 samples at tt, against 7.69 mV on the old ones.
+The nominal offset is -0.01 mV, and the input stage is unchanged. Thirty
+samples estimate sigma within about 13%, and the two figures are two
+draws of the same latch.

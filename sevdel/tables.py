@@ -25,6 +25,7 @@ CELL_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 KIT_PREFIX = "sky130_fd_sc_hd__"
 DESIGN_SPICE = ROOT / "spice"
 LATCH_SPICE = DESIGN_SPICE / "latch.spice"
+GATE_SPICE = [DESIGN_SPICE / "ginv.spice", DESIGN_SPICE / "gnor2.spice"]
 
 # ------------------------------------------------------------------
 # Corners and devices
@@ -466,7 +467,7 @@ def latch_table(corner, out_dir, workdir, latch_spice=LATCH_SPICE, inputs=LATCH_
     # Each instance first decides the opposite way on 20 mV, so the
     # measured edge is a real transition of the SR latch.
     lines = _header("latch decision time", corner)
-    lines += [f".include {latch_spice}",
+    lines += [f".include {latch_spice}", *(f".include {gate}" for gate in GATE_SPICE),
               f".option {options}",
               "Vdd vdd 0 {vdd}",
               f"Vref ref 0 {LATCH_CM}",

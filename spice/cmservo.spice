@@ -56,14 +56,19 @@ XCH   Y     VSS   sky130_fd_pr__cap_mim_m3_1 w=40 l=40         $ 3.2 pF, sets th
 * drifted to, and in the rest of HOLD the mirror brings them up to it with
 * a time constant near 0.1 us; left to the 8 uA of the tails, CH came down
 * from VDDA too late and the wake at ss took 1.81 us.
-XH1   CK   VDDD RSTB VSS VSS VDDD VDDD H1 sky130_fd_sc_hd__dfrtp_1
-XH2   CK   H1   RSTB VSS VSS VDDD VDDD H2 sky130_fd_sc_hd__dfrtp_1
-XH3   CK   H2   RSTB VSS VSS VDDD VDDD H3 sky130_fd_sc_hd__dfrtp_1
-XH4   CK   H3   RSTB VSS VSS VDDD VDDD H4 sky130_fd_sc_hd__dfrtp_1
-XH5   CK   H4   RSTB VSS VSS VDDD VDDD H5 sky130_fd_sc_hd__dfrtp_1
-XH6   CK   H5   RSTB VSS VSS VDDD VDDD H6 sky130_fd_sc_hd__dfrtp_1
-XHA   H6   PDB       VSS VSS VDDD VDDD HOLD  sky130_fd_sc_hd__and2b_1
-XHI   HOLD            VSS VSS VDDD VDDD HOLDB sky130_fd_sc_hd__inv_1
+* The count is a register of six gdffr on one pair of clock inverters,
+* reset by RST; HOLD = not H6 and not PD.
+XHCN  CK   hckn VDDD VSS ginv
+XHCP  hckn hckp VDDD VSS ginv
+XH1   VDDD H1 RST CK hckn hckp VDDD VSS gdffr
+XH2   H1   H2 RST CK hckn hckp VDDD VSS gdffr
+XH3   H2   H3 RST CK hckn hckp VDDD VSS gdffr
+XH4   H3   H4 RST CK hckn hckp VDDD VSS gdffr
+XH5   H4   H5 RST CK hckn hckp VDDD VSS gdffr
+XH6   H5   H6 RST CK hckn hckp VDDD VSS gdffr
+XHP   PDB  hpd  VDDD VSS ginv
+XHA   H6   hpd  HOLD VDDD VSS gnor2
+XHI   HOLD HOLDB VDDD VSS ginv
 XSHN  Y     HOLD  X     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ standard Vt, less leakage into CH
 XSHP  Y     HOLDB X     VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ passes X near 1.1 V at ff
 

@@ -9,7 +9,12 @@
 * Each latch drives its own tail, dummies and precharge gates (about
 * 70 fF), so the strobe edge stays under 0.3 ns at ss and the kickback
 * balance below sees the same edge in every latch and at every corner.
-XSTB STB VSS VSS VDDD VDDD STBL sky130_fd_sc_hd__buf_4
+* Two stages at the kit buf_4's sizes and hvt PMOS, on which that balance
+* was set; the four output fingers are one device of the summed width.
+XS1N STBI STB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XS1P STBI STB  VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XS2N STBL STBI VSS  VSS  sky130_fd_pr__nfet_01v8     w=2.6  l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XS2P STBL STBI VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------
 * Tail and input pairs
@@ -61,10 +66,11 @@ XM12 DR   STBL  VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 * Output SR latch
 * ------------------------------------------------------------------
 * A NAND input loads OL differently with Q high and with Q low, which
-* gave 20 mV of hysteresis. Buffers keep that load off the regenerative
-* nodes. OL falls for a one, so its buffer drives the active-low set input.
-XBUFL  OL VSS VSS VDDD VDDD SETB sky130_fd_sc_hd__buf_1
-XBUFR  OR VSS VSS VDDD VDDD RSTB sky130_fd_sc_hd__buf_1
-XSET   SETB QB VSS VSS VDDD VDDD Q  sky130_fd_sc_hd__nand2_1
-XRESET RSTB Q  VSS VSS VDDD VDDD QB sky130_fd_sc_hd__nand2_1
+* gave 20 mV of hysteresis. An inverter keeps that load off each
+* regenerative node, with the input devices of the kit's buf_1 that did
+* it before. OL falls for a one, so SET rises and the NOR pair sets Q.
+XINL   OL SET VDDD VSS ginv wn=0.52 wp=0.79
+XINR   OR RES VDDD VSS ginv wn=0.52 wp=0.79
+XSET   RES QB Q  VDDD VSS gnor2
+XRESET SET Q  QB VDDD VSS gnor2
 .ends latch

@@ -119,5 +119,6 @@ def test_cell_selection():
 
 
 def test_design_cells_have_arcs():
+    # The flip-flops are the project's own (gdffr), so no kit flop is used
     arcs, flops, _ = tables.select_arcs(tables.design_cells())
-    assert arcs and flops
+    assert arcs and flops == []

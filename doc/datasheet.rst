@@ -60,12 +60,13 @@ The top-level pins of spice/sevdel.spice are listed below.
 3 Operation
 ===========
 
-Cycle n starts when P2 falls. STB rises after P2D and one delay cell have
-fallen, and every latch decides on the integrator outputs left by the
-previous P2. Each latch drives its own strobe, so the edge is under 0.3 ns
-at every corner. P1 rises only after four more delay cells, about 2.5 ns
-after the strobe at ss, when every latch has decided. P2 rises one delay
-cell after P1D falls and ends at the rising clock edge. In P1 stage 1 samples
+Cycle n starts when P2 falls. STB rises 0.7 to 1.6 ns after P2D has
+fallen (ff to ss), and every latch decides on the integrator outputs left
+by the previous P2. Each latch drives its own strobe, so the edge is under
+0.3 ns at every corner. P1 rises 1.5 to 2.8 ns after the strobe, when
+every latch has decided. P2 rises 1.2 to 2.3 ns after P1D falls and ends
+at the rising clock edge. Each of these waits is an RC delay element of
+the clock generator (Sevdel design notes, section 39). In P1 stage 1 samples
 the input on Cs1 and stage 2 samples I1 on Ca. In P2 Cs1 and Cb take TAP28
 or TAP0 by y1, and Cc takes the tap pair of the 3-bit level. Summing nodes
 sit at VCMI (about 0.4 V) and open before the input-side switches.

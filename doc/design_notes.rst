@@ -672,3 +672,18 @@ is 9.28 mV on the new 30 samples at tt, against 7.69 mV on the old ones.
 The nominal offset is -0.01 mV, and the input stage is unchanged. Thirty
 samples estimate sigma within about 13%, and the two figures are two
 draws of the same latch.
+
+40 Common-mode gap met on the new logic
+=======================================
+
+Three attempts left the I2 common mode 5.05 mV from the taps' mid-point
+at the ff strobe, against 5 mV (doc/attempts/cm_gap_1.rst to
+cm_gap_3.rst), and the row carried out_of_reach records. The fresh-clone
+run of the logic on the project's own gates (section 39) gives 3.27,
+4.19 and 4.96 mV at tt, ss and ff. The servo, the CMFB and the
+integrators are unchanged. What changed is the clock generator, whose
+strobe comes 0.06 ns later after the P2D fall at ff, and the latches'
+output stages. Which of the two moved the gap by 0.09 mV was not traced.
+The row is met with 0.04 mV to spare at ff, so its out_of_reach records
+and its pending row are removed. The attempt records stay as its
+history.

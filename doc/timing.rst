@@ -384,3 +384,57 @@ accuracy. A run of CI under an hour on this machine needs the
 whole-modulator runs about twice as fast, which means fewer switching
 transistors in the digital blocks (section 5) with the same function and
 timing.
+
+10 The clock generator as the cause
+===================================
+
+The dc deck was cut to 24 cycles (1.51 us, wake included) at ss on the
+merged extracted core and run alone with ``rusage all`` on 21 December
+2026 (build/scratch/rt, base): 416 s in all, of which 49 s of subcircuit
+and parameter expansion and 366 s of analysis; 6802 accepted and 2391
+rejected time points, 45505 iterations, 273 s of device load. The clock
+generator alone, with capacitors for its loads, needed 281 time points a
+cycle at ss, as many as the whole modulator (281.5): its kit delay cells
+switch 36 stages one after another on every clock edge, and every other
+block switches inside those bursts. For one measurement only, the clock
+generator was replaced by sources at its ss edge times. The cut then
+needed 35745 iterations and 179 s of analysis, with 330 time points a
+cycle, since each source edge is a break point. The cost is in the clock
+generator's transistors and the iterations that its stages take, not in
+the count of time points alone.
+
+The logic was then rebuilt on the project's own gates (Sevdel design
+notes, section 39). A 16-cycle cut at ss gave these results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Iterations
+     - Accepted points
+     - Analysis
+   * - kit cells (b16, beside v16)
+     - 30767
+     - 4544
+     - 231 s
+   * - own gates in the clock generator, kit flip-flops (v16)
+     - 27667
+     - 4322
+     - 183 s
+   * - kit cells again (b16b, beside v3w)
+     - 30767
+     - 4544
+     - 246 s
+   * - own gates and flip-flops in the clock generator, servo and
+       latches, svt PMOS (v3w)
+     - 24885
+     - 4071
+     - 157 s
+
+The version with svt PMOS leaked 2.19 uA in the clock generator at ff
+and 85 C, so the gates now take hvt PMOS, as the kit cells do. That
+version's run times are those of the fresh-clone run below. The settle
+bench with KLU was tried again on the new logic: at ss and 85 C it took
+3 minutes against about 5 without, but the runs at -40 and 27 C were
+still in their transient after 5 CPU-minutes, longer than without KLU,
+and were stopped. The settle benches keep the default solver.

@@ -139,14 +139,14 @@ Other targets are listed below.
 | make dc-mismatch CORNER=tt | the dc bench with two fixed-seed mismatch samples; CI runs them at ss (row stage2_mismatch), tt and ff run here (doc/corners.rst) |
 | make wake-offset | the wake at ss with the stage-2 replica offset moved by four sigma either way, a design run outside CI |
 | make test | pytest of the measurement code and the logic replay |
-| make check | tables, tests and layout, then `signoff run` on every configuration in signoff/ |
+| make check | tables, tests and layout, then `signoff run` on signoff/sevdel.toml with signoff/core.toml niced beside it, the core's log printed after |
 | make sndr | not built yet (signoff/pending) |
 
 ## Files
 
 | Folder | Contents |
 | --- | --- |
-| spice/ | one leaf block a file, and the upper levels int1, int2, mod and sevdel |
+| spice/ | one leaf block a file, the logic gates (ginv, gnand2, gnor2, gnor3, gdffr) a file each, and the upper levels int1, int2, mod and sevdel |
 | layout/ | the core's cells (ota.py, cmfb.py, int1_sc.py), their floorplan (core.py), the kit primitives (kit.py), the finger merge of the extraction (merge.py, extract.toml) |
 | benches/ | ngspice decks of the benches and the Icarus replay bench |
 | rtl/ | cancel.sv, the cancellation logic |

@@ -27,7 +27,7 @@ dc wake settle settle2 dac3 ota latch start: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The whole modulator under mismatch: two fixed-seed samples of the dc
-# bench, about 30 CPU-minutes each. Row stage2_mismatch runs them at ss in
+# bench, about 70 CPU-minutes each. Row stage2_mismatch runs them at ss in
 # CI; tt and ff are run here, outside CI (doc/corners.rst).
 dc-mismatch: deps layout
 	signoff sim $(CONFIG) dc --corner $(CORNER) --samples 2 --out build/signoff/dc-mismatch-$(CORNER)

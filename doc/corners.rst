@@ -712,16 +712,26 @@ above the taps' mid-point (design note 27). The servo is the last block of
 the netlist, so adding it left those draws unchanged, and the same samples
 now give 0 and 0.
 
+The table above is of the circuit before the logic moved to the
+project's own gates (Sevdel design notes, section 39). Its new devices
+draw new samples. In CI11 the two ss samples of that circuit give 0 and
+0, with wrong decisions of up to 18.2 and 8.7 mV (8.8 and 4.5 mV rms) and
+common-mode gaps of up to 16.8 and 12.5 mV. The tt and ff samples of
+that circuit were not run.
+
 7 Wake under mismatch
 =====================
 
 Row wake_mismatch holds wake.t_us at 1 us in two fixed-seed mismatch
 samples at ss in CI. The same two samples at tt and ff were run once
-outside CI, with the nominal run beside them (signoff sim
-signoff/sevdel.toml wake --corner tt,ff --samples 2, build/signoff/
-lead-wake-mm-ttff, 21 December 2026, circuit of commit e0ede7a with OTA1
-on 15 uA), and the ss figures come from build/signoff/hc-wake-mm (the
-same circuit). The table lists them.
+outside CI, with the nominal run beside them, on the circuit whose logic
+runs on the project's own gates (signoff sim signoff/sevdel.toml wake
+--corner tt --samples 2, build/signoff/n3-wake-tt-mm, and --corner ff,
+build/signoff/n2-wake-ff, 21 December 2026); the ss figures are those of
+CI11, which the same run at ss outside CI (build/signoff/n2-wake-ss)
+repeats. The new devices draw new samples, so these are other parts than
+those of the circuit before (Sevdel design notes, section 39). The table
+lists them.
 
 .. list-table::
    :header-rows: 1
@@ -732,27 +742,28 @@ same circuit). The table lists them.
      - Sample 2, us
      - CM1 and VCMR at the end, sample 2, V
    * - tt
-     - 0.353
-     - 0.908
-     - 1.222
-     - 0.947 and 0.943
+     - 0.323
+     - 0.879
+     - 0.664
+     - 0.923 and 0.893
    * - ss
-     - 0.692
-     - 0.982
-     - 0.940
-     - VCMR 0.924, at the end of its range
+     - 0.655
+     - 0.964
+     - 0.732
+     - 0.929 and 0.887
    * - ff
      - 0.242
-     - 0.816
-     - 1.128
-     - 0.943 and 0.949
+     - 0.776
+     - 0.527
+     - 0.919 and 0.894
 
-Sample 2 misses 1 us at tt and ff. In it the first integrator's own
-common mode ends 43 to 47 mV above VCM, the offset of its replica and VBC
-buffer, which no servo removes, and the second integrator's common mode is
-brought in by a servo near the end of its range. Both come back to the
-precharge that does not hold (design note 35): the wake starts from a
-common-mode error about three times the replica's offset and is walked in
-by the CMFB. The misses are listed in signoff/pending (wake-mismatch-ttff).
-The power-down current of these runs is at most 2.43 uA at ff, and the
-converting power at tt is 3.72 to 4.07 mW.
+Every sample wakes within 1 us. In sample 2 the first integrator's own
+common mode ends 19 to 29 mV above VCM, the offset of its replica and
+VBC buffer, which no servo removes, and in sample 1 the servo moves VCMR
+by 11 to 13 mV. The precharge still does not hold (design note 35): the
+outputs leave VCM by 0.34 to 0.47 V during RST, and the wake is walked in
+by the CMFB (wake-precharge). With the replica offset moved by four sigma
+either way at ss (make wake-offset), the wake takes 0.988 and 0.984 us,
+with VCMR at the ends of the servo's range (servo-range-ss). The
+power-down current of these runs is at most 2.20 uA at ff, and the
+converting power at tt is 3.73 to 4.14 mW.

@@ -598,12 +598,13 @@ cells, was the cause. Run alone at ss with its loads for 24 cycles
 (build/scratch/rt, clkgen alone), it needed 281 time points a cycle, as
 many as the whole modulator. Its kit delay cells put four stages in each
 of nine cells, 36 transitions one after another on every clock edge. Its
-393 transistors, the servo's six flip-flops and the latches' output cells
-were 1000 of the modulator's 1448 transistors, and device evaluation was
-76% of a run (run-time notes, section 5). For one measurement only, the
-clock generator was replaced by sources at its ss edge times: the
-24-cycle cut then took 179 s instead of 366 s. No product netlist has
-such sources.
+393 transistors and those of the other kit cells (the servo's six
+flip-flops, the latches' output cells and the 3-bit DAC's adders and
+decoder) were 1000 of the modulator's 1448 transistors, and device
+evaluation was 76% of a run (Whole-modulator run times, section 5). For
+one measurement only, the clock generator was replaced by sources at its
+ss edge times: the 24-cycle cut then took 179 s of analysis instead of 366
+s. No product netlist has such sources. The 3-bit DAC keeps its kit cells.
 
 The logic now uses the project's own gates, one file each: ginv, gnand2,
 gnor2, gnor3 and gdffr. Each has one device for each input in each

@@ -336,12 +336,15 @@ it. All three are listed in signoff/pending until then.
        by RST, leaves the sinks off, and a settled VBC error reaches the
        outputs three times over. The fix needs the OTA and CMFB redrawn
        and is open (wake-precharge). A servo with -316 to +114 mV of range
-       at ss woke in 1.312 us and was withdrawn (design note 36). With the
-       servo of note 28 the two ss mismatch samples wake in 0.982 and
-       0.940 us, and a four-sigma replica offset in 1.065 and 1.002 us
-       (wake-4sigma, servo-range-ss open). Outside CI the same samples
-       wake in 0.908 and 1.222 us at tt and 0.816 and 1.128 us at ff
-       (wake-mismatch-ttff, open).
+       at ss woke in 1.312 us and was withdrawn (design note 36). On the
+       logic of the project's own gates (design note 39), whose new
+       devices draw new fixed-seed samples, the two ss mismatch samples
+       wake in 0.964 and 0.732 us (CI11), the same samples in 0.879 and
+       0.664 us at tt and 0.776 and 0.527 us at ff, and a four-sigma
+       replica offset either way in 0.988 and 0.984 us at ss, but with the
+       servo at the ends of its range and the I2 common mode 57 mV above
+       and 51 mV below VCM (servo-range-ss, open). The outputs still leave
+       VCM by 0.34 to 0.47 V during RST.
      - wake bench: rst_cm1_mv and rst_cm2_mv; rows wake, wake_fast,
        wake_mismatch and wake_mismatch_fast (two samples at ss); design
        run with replica_offset.

@@ -438,3 +438,75 @@ bench with KLU was tried again on the new logic: at ss and 85 C it took
 3 minutes against about 5 without, but the runs at -40 and 27 C were
 still in their transient after 5 CPU-minutes, longer than without KLU,
 and were stopped. The settle benches keep the default solver.
+
+11 Fresh-clone runs on the new logic
+====================================
+
+The fresh-clone .ci/run of commit 619bb2a (CI11; 21 December 2026,
+12:12 to 13:57 UTC, empty HOME, CI=true, nothing else running for its
+first 84 minutes and at most six short design runs beside it after
+that) took 105.1 minutes of wall time and 652 CPU-minutes, on the same
+8-core Intel machine as CI10, and exited 2. The installs, tables, tests
+and layout took 2.5 minutes. signoff/sevdel.toml started at 12:14:28
+with the four nominal whole-modulator runs. The table lists the runs
+that set the wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start
+     - End
+     - Wall time
+   * - dc at ff
+     - 12:14
+     - 13:19
+     - 65.0 min
+   * - sine at tt
+     - 12:14
+     - 13:22
+     - 68.0 min
+   * - dc at tt
+     - 12:14
+     - 13:23
+     - 68.9 min
+   * - dc at ss
+     - 12:14
+     - 13:30
+     - 76.1 min
+   * - dc at ss, sample 1
+     - 12:39
+     - 13:57
+     - 77.4 min
+   * - dc at ss, sample 2
+     - 12:40
+     - 13:54
+     - 74.3 min
+
+The same work in CI10 needed about 95 minutes a whole-modulator run, so
+the logic on the project's own gates runs them about 1.3 to 1.4 times as
+fast. The two stage2_mismatch samples started 25 minutes after the whole
+part's sign-off, once every locked run had begun, and they set the end
+of the run. The short runs took 47 minutes (settle, 9 runs), 25 (ota,
+9), 43 (wake, 5, two of them the mismatch samples), 18 (latch, 90) and
+70 (settle2, 9) of summed wall time.
+
+signoff/sevdel.toml ran every row. It failed only on the pending row of
+cm_gap, which the new logic meets (4.96 mV at ff, Sevdel design notes,
+section 40), so nothing failed under it any more. signoff/core.toml ran
+niced beside it, and each of its nine settle runs passed its default
+30-minute limit while it waited for cores, so its spec check stopped in
+error. The core's benches now have 100 minutes.
+
+A run under 60 minutes on this machine is not reached. Its wall time is
+the late start of the two mismatch samples, which signoff begins only
+after the locked rows, plus one whole-modulator run at ss of about 75
+minutes. Both would have to halve. The next causes in line are the
+locked short runs that hold back the mismatch samples (settle, ota and
+wake, about 110 CPU-minutes on the four cores that the long runs leave),
+and the whole-modulator run itself, which still takes 261 time points a
+cycle at ss (16-cycle cut, fin16) against 281 with the kit cells: the
+time points did not fall with the clock generator's stages, so the other
+blocks' transients in the same bursts (latch decisions, the 3-bit DAC's
+adders, the switch edges) now set them. The saving came from fewer
+devices and fewer iterations a point.

@@ -32,58 +32,54 @@ one order and needs no calibration.
 ## Results
 
 The figures below come from the runs named in the Run column, which the
-table after it lists. The circuit of this revision gives OTA1 15 uA and
-times the settling against the settled value. Its fresh-clone .ci/run
-(CI10) was stopped after 90 minutes, before its whole-modulator runs had
-ended (Whole-modulator run times, section 9), so the rows of the dc and sine benches
-and the project rows that start after them still give the figures of CI9,
-on the circuit before, with OTA1 on 10 uA. Every whole-part bench
-simulates the extracted core (ota, cmfb and int1_sc, fingers merged) with
-the other blocks on their schematics; the rows marked extracted are judged
-on the extracted core alone in signoff/core.toml. Each figure is the worst
-over the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C), the
-temperatures and the mismatch samples that the row names.
+table after it lists. The circuit of this revision runs its logic on the
+project's own gates (Sevdel design notes, section 39). Every whole-part
+bench simulates the extracted core (ota, cmfb and int1_sc, fingers merged)
+with the other blocks on their schematics; the rows marked extracted are
+judged on the extracted core alone in signoff/core.toml. Each figure is the
+worst over the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C),
+the temperatures and the mismatch samples that the row names.
 
 | Row | Limit | Result | Worst at | Source | Run |
 | --- | --- | --- | --- | --- | --- |
 | SNDR at -6 dBFS, 4096 cycles | >= 56 dB | not built | | model | |
-| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.036% | ss | extracted core | CI9 |
-| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 60.42 dB | tt | extracted core | CI9 |
-| First-integrator settling to 0.5% of the settled value | <= 25 ns | 22.235 ns (22.189 ns whole part) | ss 85 C | extracted | CI10 |
-| OTA DC gain, at OTA1's 15 uA | >= 60 dB | 64.08 dB | ss 85 C | extracted | CI10 |
-| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 73.13 deg | tt -40 C | extracted | CI10 |
-| OTA common-mode loop phase margin | >= 45 deg | 82.50 deg | ff -40 C | extracted | CI10 |
-| Core DRC (KLayout and Magic), LVS | 0, match | 0, match | ota, cmfb, int1_sc | extracted | CI10 |
-| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 5.4 mV) | ff | extracted core | CI9 |
-| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 23.9 mV, 11.7 mV rms) | ss sample 2 | extracted core | CI9 |
-| 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic | CI10 |
-| Stage-2 coefficient c | <= 0.5% | 0.66% (out of reach, three attempts) | ss -40 C | extracted core | settle2 ss |
-| I2 common mode against the taps' mid-point | <= 5 mV | 5.05 mV (out of reach, three attempts) | ff | extracted core | CI9 |
-| Strobe after the P2D fall | >= 0.2 ns | 0.5425 ns | ff -40 C | extracted core | CI10 |
-| Shortest P1 or P2 pulse | >= 20 ns | 27.33 ns | ss | extracted core | CI10 |
-| Latch offset sigma, 30 samples | <= 15 mV | 7.69 mV (7.35 ss, 7.74 ff in CI9) | tt | schematic | CI10 |
-| Flash static error, rms, 3 samples | <= 15 mV | 9.96 mV (tt in CI10 gives the same) | tt | schematic | CI9 |
-| String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic | CI9 |
-| Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI9 |
-| Wake-up from EN | <= 1 us | 0.692 us | ss | extracted core | CI10 |
-| Wake-up, stretch | <= 0.5 us | 0.692 us (missed, stretch) | ss | extracted core | CI10 |
-| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.982 us (0.940 us timed against a servo at the end of its range) | ss sample 1 | extracted core | CI10 |
-| Output common modes from VCM during RST (printed) | | 463 mV | ss, I2 | extracted core | CI10 |
-| Supply power | <= 5 mW | 3.72 mW | tt | extracted core | CI10 |
-| Power-down current | <= 5 uA | 2.45 uA | ff | extracted core | CI10 |
-| Bias start-up after a supply ramp | <= 1 us | 0.0087 us | ss -40 C | schematic | CI10 |
-| OTA gain over a 0.25 V swing | >= 60 dB | 60.56 dB | ss 85 C | extracted core | CI10 |
-| Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic | CI10 |
-| Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic | CI10 |
-| Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic | CI10 |
+| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.036% | ss | extracted core | CI11 |
+| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 51.74 dB | tt | extracted core | CI11 |
+| First-integrator settling to 0.5% of the settled value | <= 25 ns | 22.139 ns (whole part) | ss 85 C | extracted core | CI11 |
+| OTA DC gain, at OTA1's 15 uA | >= 60 dB | 64.08 dB | ss 85 C | extracted | CI11 |
+| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 73.13 deg | tt -40 C | extracted | CI11 |
+| OTA common-mode loop phase margin | >= 45 deg | 82.50 deg | ff -40 C | extracted | CI11 |
+| Core DRC (KLayout and Magic), LVS | 0, match | 0, match | ota, cmfb, int1_sc | extracted | CI11 |
+| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 4.2 mV) | ss | extracted core | CI11 |
+| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 18.2 mV, 8.8 mV rms) | ss sample 1 | extracted core | CI11 |
+| 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic | CI11 |
+| Stage-2 coefficient c | <= 0.5% | 0.67% (out of reach, three attempts) | ss -40 C | extracted core | CI11 |
+| I2 common mode against the taps' mid-point | <= 5 mV | 4.96 mV | ff | extracted core | CI11 |
+| Strobe after the P2D fall | >= 0.2 ns | 0.609 ns | ff 27 C | extracted core | CI11 |
+| Shortest P1 or P2 pulse | >= 20 ns | 26.95 ns | ss | extracted core | CI11 |
+| Latch offset sigma, 30 samples | <= 15 mV | 9.28 mV (8.76 ss, 9.39 ff) | tt | schematic | CI11 |
+| Flash static error, rms, 3 samples | <= 15 mV | 13.88 mV | tt sample 2 | schematic | CI11 |
+| String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic | CI11 |
+| Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI11 |
+| Wake-up from EN | <= 1 us | 0.655 us | ss | extracted core | CI11 |
+| Wake-up, stretch | <= 0.5 us | 0.655 us (missed, stretch) | ss | extracted core | CI11 |
+| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.964 us | ss sample 1 | extracted core | CI11 |
+| Output common modes from VCM during RST (printed) | | 473 mV | ss sample 2, I2 | extracted core | CI11 |
+| Supply power | <= 5 mW | 3.73 mW | tt | extracted core | CI11 |
+| Power-down current | <= 5 uA | 2.20 uA | ff | extracted core | CI11 |
+| Bias start-up after a supply ramp | <= 1 us | 0.0087 us | ss -40 C | schematic | CI11 |
+| OTA gain over a 0.25 V swing | >= 60 dB | 60.56 dB | ss 85 C | extracted core | CI11 |
+| Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic | CI11 |
+| Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic | CI11 |
+| Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic | CI11 |
 
 The runs are listed below.
 
 | Run | What it is |
 | --- | --- |
-| CI10 | fresh-clone .ci/run of commit e0ede7a, 21 December 2026, 07:17 UTC: signoff/core.toml ended SIGNOFF PASS, and the locked short rows of signoff/sevdel.toml finished before the run was stopped |
-| CI9 | fresh-clone .ci/run of commit 306008f, 21 December 2026, 00:05 UTC, 51.8 minutes, exit 0, on the circuit with OTA1 on 10 uA |
-| settle2 ss | signoff sim signoff/sevdel.toml settle2 --corner ss on this circuit (build/signoff/lead-settle2-ss) |
+| CI11 | fresh-clone .ci/run of commit 619bb2a, 21 December 2026, 12:12 to 13:57 UTC, 105 minutes, exit 2: signoff/sevdel.toml ran every row and failed only on a pending row that nothing failed under any more (cm_gap), and signoff/core.toml's settle runs, niced beside it, passed their 30-minute limit waiting for cores |
+| CI12 | fresh-clone .ci/run of commit 74855dd, the same circuit, from 14:00 UTC (doc/timing.rst, section 11) |
+| wake tt, wake-offset | signoff sim signoff/sevdel.toml wake at tt with two samples, and at ss with the replica offset at four sigma either way, on this circuit (build/signoff/n3-wake-tt-mm, n3-wake-offset) |
 
 What is not met or not built is listed in signoff/pending with its reason,
 so the last line of a run is SIGNOFF OPEN, which is not a sign-off.

@@ -78,7 +78,7 @@ The runs are listed below.
 | Run | What it is |
 | --- | --- |
 | CI11 | fresh-clone .ci/run of commit 619bb2a, 21 December 2026, 12:12 to 13:57 UTC, 105 minutes, exit 2: signoff/sevdel.toml ran every row and failed only on a pending row that nothing failed under any more (cm_gap), and signoff/core.toml's settle runs, niced beside it, passed their 30-minute limit waiting for cores |
-| CI12 | fresh-clone .ci/run of commit 74855dd, the same circuit, from 14:00 UTC (doc/timing.rst, section 11) |
+| CI12 | fresh-clone .ci/run of commit 74855dd, the same circuit, started 21 December 2026 at 14:00 UTC and not ended when this table was written; its figures up to then equal CI11's (doc/timing.rst, section 11) |
 | wake tt, wake-offset | signoff sim signoff/sevdel.toml wake at tt with two samples, and at ss with the replica offset at four sigma either way, on this circuit (build/signoff/n3-wake-tt-mm, n3-wake-offset) |
 
 What is not met or not built is listed in signoff/pending with its reason,

@@ -519,6 +519,6 @@ stage2_mismatch samples started at about 14:32 UTC and had 58 CPU-minutes
 each, against about 70 for the whole runs in CI11. Every whole-part figure
 that had been printed by then equalled CI11's, among them the dc records
 (0.0356% FS at ss, stage2_errors 0, cm_gap 4.96 mV at ff) and the sine
-record (51.74 dB). The core's nine settle and ota runs, niced, had ended
+record (51.74 dB). The core's settle and ota runs, niced, had ended
 within their 100 minutes (settle 22.196 ns at ss and 85 C on the extracted
 core). Its end time and exit code are not recorded here.

@@ -659,7 +659,7 @@ were not run.
 Row stage2_mismatch holds the stage-2 check of the dc bench (every cycle
 of the 256-cycle record against the stage-2 equations and the flash
 thresholds) at zero on two fixed-seed mismatch samples at ss, in CI. The
-same two samples at tt and ff run outside CI, because four more 40-minute
+same two samples at tt and ff run outside CI, because four more 70-minute
 whole-modulator runs would take .ci/run past an hour. On the circuit of
 this revision, with the stage-2 servo (design note 28) and the extracted
 core, they were run on 20 December 2026 between 23:00 and 23:57 UTC with
@@ -713,11 +713,44 @@ the netlist, so adding it left those draws unchanged, and the same samples
 now give 0 and 0.
 
 The table above is of the circuit before the logic moved to the
-project's own gates (Sevdel design notes, section 39). Its new devices
-draw new samples. In CI11 the two ss samples of that circuit give 0 and
-0, with wrong decisions of up to 18.2 and 8.7 mV (8.8 and 4.5 mV rms) and
-common-mode gaps of up to 16.8 and 12.5 mV. The tt and ff samples of
-that circuit were not run.
+project's own gates (Sevdel design notes, section 39), whose new devices
+draw new samples. On that circuit the two ss samples ran in CI11, and the
+tt and ff samples were run with the command above on 21 December 2026
+(17:48 to 18:59 UTC, build/signoff/dc-mismatch-tt and dc-mismatch-ff,
+the nominal runs that the command adds stopped). The table lists their
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - stage2_errors
+     - Decoded error, % FS
+     - Worst wrong flash decision, mV
+     - rms of wrong decisions, mV
+     - cm_gap_mv
+   * - tt
+     - 0 and 0
+     - 0.0787 to 0.0792
+     - 6.8 to 13.9
+     - 4.6 to 8.0
+     - 4.7 to 10.6
+   * - ss (CI11)
+     - 0 and 0
+     - 0.0350 and 0.0350
+     - 8.7 to 18.2
+     - 4.5 to 8.8
+     - 12.5 to 16.8
+   * - ff
+     - 0 and 0
+     - 0.0217 to 0.1327
+     - 9.8 to 12.0
+     - 5.5 to 6.2
+     - 3.4 to 9.3
+
+Every sample at every corner keeps the stage-2 check at zero, with the
+worst wrong decision 18.2 mV from its threshold against the check's
+guard of 36 mV.
 
 7 Wake under mismatch
 =====================

@@ -474,7 +474,7 @@ and 85 C (build/signoff/hb-after-core). 17.5 uA gave 21.22 ns but cost the
 folded cascode its headroom at 1.62 V: 56.30 dB of swing gain at ss and
 85 C. The plan's 17 ns at ss therefore needs a redrawn OTA. The ota bench
 now runs every copy on an IB1 output, the current of OTA1; at ss it gives
-64.08 dB of gain and 60.56 dB of swing gain at 85 C (build/signoff/lead-ota-ss).
+64.08 dB of gain and 60.56 dB of swing gain at 85 C (build/signoff/hd-ota-ss).
 
 32 Input steps in a held integrator
 ===================================
@@ -502,10 +502,10 @@ error of the settle bench and the coefficient c of settle2 are still read
 
 With OTA1 on 15 uA the settle bench of signoff/sevdel.toml found no
 operating point at ss and -40 C (dynamic gmin, true gmin and source
-stepping all failed, build/signoff/lead-settle-ssm40), while the same
+stepping all failed, build/signoff/hd-settle-ssm40), while the same
 circuit in signoff/core.toml, whose deck lists the blocks in another
 order, converged. The same deck without KLU converges without any
-stepping (build/signoff/lead-op). The settle and settle2 benches are short,
+stepping (build/signoff/hd-op). The settle and settle2 benches are short,
 so they now use ngspice's default sparse solver.
 
 35 Wake precharge that does not hold
@@ -688,3 +688,91 @@ output stages. Which of the two moved the gap by 0.09 mV was not traced.
 The row is met with 0.04 mV to spare at ff, so its out_of_reach records
 and its pending row are removed. The attempt records stay as its
 history.
+
+41 Stage-2 servo range, third attempt
+=====================================
+
+The servo's second stage was given one tail for each side of its PMOS
+pair (pfet_01v8 16/1, 16 uA each at tt and 11 uA at ss) and a 29 kohm
+res_high_po between the two sources, and the pair was widened to 32/1
+lvt. The resistor carries no current at balance, so the tails keep their
+headroom at ss, and it sets the gain of the stage. R0, CH, stage 1 and
+the hold count were unchanged, and the servo stayed the last block of
+the netlist. The netlist is kept as build/scratch/hA/cmservo_v3.spice.
+
+DC runs of the servo alone with IB2 at its corner value (scratch deck
+build/scratch/hA/dc.py, not a bench of the product) gave the range and
+gain below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range of VCMR about VCM, mV
+     - Gain at balance
+   * - ss -40 C
+     - -116 to +103
+     - 0.40
+   * - ss 27 C
+     - -136 to +120
+     - 0.39
+   * - ss 85 C
+     - -152 to +133
+     - 0.39
+   * - tt 27 C
+     - -245 to +198
+     - 0.46
+   * - ff, -40 to 85 C
+     - -293 to +208 at the least
+     - 0.46 to 0.49
+
+The range covers four sigma of the replica offset at every corner, and
+the loop gain is about 1.8 times that of section 28. The wake bench on
+the extracted core (signoff sim, 21 December 2026, 18:00 to 18:50 UTC,
+build/signoff/hA-wake-mm, hA-wake-offset, hA-wake-tt and hA-wake-ff)
+gave the wakes below. No run rang.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wake, us
+     - Same run on the servo of section 28
+   * - ss, nominal
+     - 0.615
+     - 0.655
+   * - tt, nominal
+     - 0.312
+     - 0.323
+   * - ff, nominal
+     - 0.242
+     - 0.242
+   * - ss, replica offset +83.4 mV
+     - 1.264
+     - 0.988
+   * - ss, replica offset -83.4 mV
+     - 1.268
+     - 0.984
+   * - ss, mismatch sample 1
+     - 1.124
+     - 0.964
+   * - ss, mismatch sample 2
+     - 1.330
+     - 0.732
+
+With the offset moved by four sigma, VCMR ended inside its range (0.803
+and 0.978 V) and the I2 common mode 2.0 mV above and 5.9 mV below the
+taps, so the range is no longer the limit. The wake is. HOLD falls about
+0.74 us after EN, the loop then removes the error with a time constant
+near 0.5 us, and the CMFB alone needs about five cycles to bring I2 within
+10 mV after a step of VCMR. A servo that moved VCMR at once when HOLD
+fell would still end just short of 1 us. The servo of section 28 wakes
+within 1 us on the offset runs only because it stops at the end of its
+range. The change was not kept, because it misses the binding wake row
+on both fixed-seed samples.
+
+This is the third recorded attempt, after those of sections 28 and 36.
+The item stays open in signoff/pending (servo-range-ss). Its way out is
+an earlier end of HOLD, which needs the wake precharge to hold first
+(section 35), and then a loop fast enough to remove four sigma within
+the time that is left.

@@ -343,8 +343,12 @@ it. All three are listed in signoff/pending until then.
        0.664 us at tt and 0.776 and 0.527 us at ff, and a four-sigma
        replica offset either way in 0.988 and 0.984 us at ss, but with the
        servo at the ends of its range and the I2 common mode 57 mV above
-       and 51 mV below VCM (servo-range-ss, open). The outputs still leave
-       VCM by 0.34 to 0.47 V during RST.
+       and 51 mV below VCM (servo-range-ss, open). A third servo, with
+       -116 to +103 mV of range at ss, took those two wakes to 1.26 us and
+       the two samples to 1.12 and 1.33 us, because HOLD ends 0.74 us
+       after EN, and was not kept (design note 41). The servo's range can
+       be used within 1 us only once the precharge holds and HOLD can end
+       earlier. The outputs still leave VCM by 0.34 to 0.47 V during RST.
      - wake bench: rst_cm1_mv and rst_cm2_mv; rows wake, wake_fast,
        wake_mismatch and wake_mismatch_fast (two samples at ss); design
        run with replica_offset.

@@ -303,7 +303,7 @@ shorter latch bench the model gives 86 minutes, stage2_mismatch starting
 Two full 256-cycle dc runs at ss were made by hand on the cells and header
 of the baseline run above (build/signoff/ha-dc-ss-base), one with
 ``bypass=1`` and ``trtol=14`` and one with ``trtol=14`` alone, side by side
-with two to seven other runs on the machine (build/signoff/lead-prof,
+with two to seven other runs on the machine (build/signoff/hd-prof,
 21 December 2026, 06:12 to 07:16 UTC). The table lists their figures
 against the baseline.
 
@@ -353,7 +353,7 @@ hold counter.
 ======================================
 
 The fresh-clone .ci/run of commit e0ede7a (CI10; 21 December 2026, from
-07:17 UTC, empty HOME, CI=true) ran on this session's machine, an 8-core
+07:17 UTC, empty HOME, CI=true) ran on an 8-core
 Intel Xeon at 2.0 GHz under KVM with 23 GB of memory. The installs, the
 tables, the 333 tests (61 s) and the layout took about 6 minutes.
 signoff/core.toml ended SIGNOFF PASS after about 13 minutes, its spec
@@ -369,7 +369,7 @@ The full dc run at ss took 93 minutes on this machine with six to eight
 runs beside it (section 5), so the nominal runs end about 95 minutes
 after 07:35 and the mismatch samples about 95 minutes after 08:03: the
 whole run would take about 140 minutes, past CI's limit of 120. The run
-was stopped at 08:47 UTC, 90 minutes in, when the session had to end, and its
+was stopped at 08:47 UTC, 90 minutes in, before it ended, and its
 CPU-minutes were not counted. The figures of the runs that had ended are
 in the README's results table as CI10.
 
@@ -512,13 +512,146 @@ adders, the switch edges) now set them. The saving came from fewer
 devices and fewer iterations a point.
 
 The fresh-clone .ci/run of commit 74855dd (CI12; 21 December 2026, from
-13:59:47 UTC, nothing else running) simulates the same circuit with the
-cm_gap pending row removed and 100 minutes for the core's benches. When
-this record was written, at 15:35 UTC, it had not ended. Its two
-stage2_mismatch samples started at about 14:32 UTC and had 58 CPU-minutes
-each, against about 70 for the whole runs in CI11. Every whole-part figure
-that had been printed by then equalled CI11's, among them the dc records
-(0.0356% FS at ss, stage2_errors 0, cm_gap 4.96 mV at ff) and the sine
-record (51.74 dB). The core's settle and ota runs, niced, had ended
-within their 100 minutes (settle 22.196 ns at ss and 85 C on the extracted
-core). Its end time and exit code are not recorded here.
+13:59:47 UTC, nothing else running) simulated the same circuit with the
+cm_gap pending row removed and 100 minutes for the core's benches. Its
+whole part's sign-off started at 14:03 UTC and its two stage2_mismatch
+samples at 14:30:56 and 14:31:35, 28 minutes later. The run was stopped
+at about 15:50 UTC, before it ended, with the two samples still running,
+so it has no end time, exit code or CPU count.
+Every whole-part figure that it had printed equalled CI11's, among them
+the dc records (0.0356% FS at ss, stage2_errors 0, cm_gap 4.96 mV at ff)
+and the sine record (51.74 dB), and the core's niced settle and ota runs
+had ended within their 100 minutes (settle 22.196 ns at ss and 85 C on
+the extracted core).
+
+The project's CI run of commit 4c9953e, which holds the same circuit and
+configuration as CI12, passed in 7046 s (117.4 minutes), against CI's
+limit of 120 minutes. Its machine is not this one, and its log was not
+kept.
+
+12 Device bypass and a longer step limit
+========================================
+
+ngspice's ``option bypass=1`` skips the evaluation of a device whose
+terminal voltages moved by less than the tolerance since its last
+evaluation. Full 256-cycle dc runs with it were made on the cells and
+header of CI11, so every difference is the option's (signoff sim of a
+copy of commit 4c9953e whose dc deck adds the option, 21 December 2026,
+from 17:49 UTC, with five to eight other ngspice runs on the machine up
+to 18:59 UTC and two after it).
+The table lists them against the same runs of CI11.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time points
+     - Wall time
+     - Wrong flash decisions
+     - Worst, mV
+     - rms, mV
+     - Decoded error, % FS
+     - stage2_errors
+   * - tt, CI11
+     - 70014
+     - 68.9 min
+     - 7
+     - 2.06
+     - 1.05
+     - 0.0231
+     - 0
+   * - tt, bypass
+     - 69989
+     - 59.7 min
+     - 8
+     - 2.81
+     - 1.74
+     - 0.0323
+     - 0
+   * - ss, CI11
+     - 72912
+     - 76.1 min
+     - 4
+     - 4.21
+     - 2.24
+     - 0.0356
+     - 0
+   * - ss, bypass
+     - 72877
+     - 65.3 min
+     - 4
+     - 2.09
+     - 1.28
+     - 0.0198
+     - 0
+   * - ff, CI11
+     - 68095
+     - 65.0 min
+     - 9
+     - 3.92
+     - 2.09
+     - 0.0339
+     - 0
+   * - ff, bypass
+     - 68094
+     - 48.4 min, with two runs beside it
+     - 5
+     - 4.77
+     - 2.56
+     - 0.0339
+     - 0
+   * - ss sample 1, CI11
+     - 73998
+     - 77.4 min
+     - 25
+     - 18.19
+     - 8.82
+     - 0.0350
+     - 0
+   * - ss sample 1, bypass
+     - 74007
+     - 55.1 min, with two runs beside it
+     - 32
+     - 19.76
+     - 8.19
+     - 0.0350
+     - 0
+   * - ss sample 2, CI11
+     - 73747
+     - 74.3 min
+     - 14
+     - 8.67
+     - 4.54
+     - 0.0350
+     - 0
+   * - ss sample 2, bypass
+     - 73584
+     - 54.2 min, with two runs beside it
+     - 12
+     - 8.62
+     - 5.27
+     - 0.0905
+     - 0
+
+The option leaves the time points as they are and saves 13 to 14% of the
+run time. The wrong decisions move one way in some runs and the other
+way in others, within the spread that any change of integration gives a record
+whose first decision is taken on an integrator in reset (section 5).
+The ff run with bypass put the I2 common mode 5.23 mV from the taps'
+mid-point at the strobe (cm_gap_mv), against 4.96 mV in CI11 and the
+row's 5 mV, so the option moves a gated figure by more than its margin.
+The dc and sine decks keep no bypass, and the run time stays that of
+section 11.
+
+The same option in the ota bench, whose transient holds six open-loop
+OTA copies still on their DC servos, made the transient no faster and
+left stale small-signal values for the AC runs that follow it: the loop
+gain at tt and 27 C showed a phase margin of -99 degrees and the run at
+85 C none (build/signoff/byp-ota-tt). The ota bench keeps no bypass.
+
+The settle bench steps at most 0.5 ns. At ss and 85 C a run with a 1 ns
+step took 311 s against 371 s, with 3819 against 5031 time points, and
+timed the step 0.07 ns earlier (build/scratch/st, ngspice run by hand
+without signoff's start-up file, so its figures are comparable only with
+each other). The settle row is binding and the longer step would save about 8 of the
+106 CPU-minutes of locked short runs, so the bench keeps its step.

@@ -78,8 +78,10 @@ The runs are listed below.
 | Run | What it is |
 | --- | --- |
 | CI11 | fresh-clone .ci/run of commit 619bb2a, 21 December 2026, 12:12 to 13:57 UTC, 105 minutes, exit 2: signoff/sevdel.toml ran every row and failed only on a pending row that nothing failed under any more (cm_gap), and signoff/core.toml's settle runs, niced beside it, passed their 30-minute limit waiting for cores |
-| CI12 | fresh-clone .ci/run of commit 74855dd, the same circuit, started 21 December 2026 at 14:00 UTC and not ended when this table was written; its figures up to then equal CI11's (doc/timing.rst, section 11) |
+| CI12 | fresh-clone .ci/run of commit 74855dd, the same circuit, 21 December 2026 from 14:00 UTC, stopped at about 15:50 UTC before it ended; every figure it printed equals CI11's (doc/timing.rst, section 11) |
 | wake tt, wake-offset | signoff sim signoff/sevdel.toml wake at tt with two samples, and at ss with the replica offset at four sigma either way, on this circuit (build/signoff/n3-wake-tt-mm, n3-wake-offset) |
+| dc-mismatch tt, ff | make dc-mismatch CORNER=tt and ff on this circuit, 21 December 2026, 17:48 to 18:59 UTC (build/signoff/dc-mismatch-tt, dc-mismatch-ff): stage2_errors 0 in all four samples, worst wrong flash decision 13.9 mV (Sevdel block benches at crossed corners, section 6) |
+| servo attempt 3 | signoff sim wake at ss (nominal, two samples, four-sigma replica offset), tt and ff with the third servo, not kept (Sevdel design notes, section 41; build/signoff/hA-wake-*) |
 
 What is not met or not built is listed in signoff/pending with its reason,
 so the last line of a run is SIGNOFF OPEN, which is not a sign-off.

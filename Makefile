@@ -27,8 +27,8 @@ dc wake settle settle2 dac3 ota latch start: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The whole modulator under mismatch: two fixed-seed samples of the dc
-# bench, about 70 CPU-minutes each. Row stage2_mismatch runs them at ss in
-# CI; tt and ff are run here, outside CI (doc/corners.rst).
+# bench, about 70 CPU-minutes each. Row stage2_mismatch (signoff/mismatch.toml)
+# runs them at ss in CI; tt and ff are run here, outside CI (doc/corners.rst).
 dc-mismatch: deps layout
 	signoff sim $(CONFIG) dc --corner $(CORNER) --samples 2 --out build/signoff/dc-mismatch-$(CORNER)
 
@@ -57,20 +57,30 @@ rtl:
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core's configuration runs beside the whole part's, niced, so
-# that its 18 short runs fill the cores that the whole part leaves idle
-# while its last long runs finish, and the whole part's runs keep the cores
-# they need. Both logs are printed, the core's after the whole part's.
+# Three configurations run side by side. signoff/mismatch.toml holds the
+# whole part's rows under mismatch, whose two 70-minute dc samples would
+# otherwise start only after every locked run of signoff/sevdel.toml had
+# begun; beside it they start at once. The drawn core's configuration runs
+# niced, so that its 18 short runs fill the cores that the whole part
+# leaves idle while its long runs finish. Every log is printed, the whole
+# part's first, and the target fails if any of the three does.
 signoff: deps layout
 	@mkdir -p build; status=0; \
+	echo "== signoff run signoff/mismatch.toml (beside the whole part, log below)"; \
+	signoff run signoff/mismatch.toml > build/signoff-mismatch.log 2>&1 & mismatch=$$!; \
 	echo "== signoff run signoff/core.toml (beside the whole part, log below)"; \
 	nice -n 10 signoff run signoff/core.toml > build/signoff-core.log 2>&1 & core=$$!; \
 	echo "== signoff run signoff/sevdel.toml"; signoff run signoff/sevdel.toml || status=1; \
+	wait $$mismatch || status=1; \
 	wait $$core || status=1; \
+	echo "== signoff run signoff/mismatch.toml"; cat build/signoff-mismatch.log; \
 	echo "== signoff run signoff/core.toml"; cat build/signoff-core.log; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: tables test layout signoff
+# The tables and the tests take about three minutes and need no sign-off
+# run, so they run beside it (make -j3); the target fails if any part does.
+check:
+	$(MAKE) --no-print-directory -j3 tables test signoff
 
 clean:
 	rm -rf build

@@ -94,14 +94,22 @@ bench at the corners of the locked limits and judges each row. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, with its reason, and is not signed off.
 
-Two configurations are signed off. signoff/sevdel.toml (kind models,
-with the locked sevdel.limits.toml) runs every bench of the whole part,
-and signoff/core.toml (kind analog, with the locked core.limits.toml)
-checks the drawn first-integrator core (ota, cmfb and int1_sc) with the
-kit's DRC decks and LVS and runs the settle and ota benches on its
-extracted netlists. The benches of signoff/sevdel.toml simulate the same
-extracted core, so both integrators run on the drawn OTA and CMFB and the
-first on the drawn capacitor array. The extracted netlists are Magic's,
+Three configurations are signed off, side by side (make signoff).
+signoff/sevdel.toml (kind models, with the locked sevdel.limits.toml) runs
+every bench of the whole part at every corner. signoff/mismatch.toml (kind
+models) holds the whole part's rows under mismatch at ss (stage2_mismatch,
+wake_mismatch and wake_mismatch_fast), on the same blocks, benches and
+seeds: signoff starts every locked run of a configuration before its own
+rows, so in signoff/sevdel.toml their 70-minute samples started about 25
+minutes late and set the end of CI, and in a configuration of their own
+they start at once. Its ss corner repeats the locked one, and a test holds
+the two equal. signoff/core.toml (kind analog, with the locked
+core.limits.toml) checks the drawn first-integrator core (ota, cmfb and
+int1_sc) with the kit's DRC decks and LVS and runs the settle and ota
+benches on its extracted netlists. The blocks and benches of the first two
+are in signoff/blocks.toml, which both include. Their benches simulate the
+same extracted core, so both integrators run on the drawn OTA and CMFB and
+the first on the drawn capacitor array. The extracted netlists are Magic's,
 written by `signoff extract` (through layout/extract.toml) with the
 parallel fingers of each transistor merged by layout/merge.py, and signoff
 matches them against the schematic again before it simulates them.
@@ -134,10 +142,10 @@ Other targets are listed below.
 | make layout | the core's leaf GDS (ota, cmfb, int1_sc) and a plot into build/layout, with gdstk from Magic's device generators, and their extracted netlists with merged fingers |
 | make wake CORNER=ff | wake bench: enable to settled bias, converting power, power-down current |
 | make dc, settle, settle2, dac3, ota, latch, start | one bench at CORNER |
-| make dc-mismatch CORNER=tt | the dc bench with two fixed-seed mismatch samples; CI runs them at ss (row stage2_mismatch), tt and ff run here (doc/corners.rst) |
+| make dc-mismatch CORNER=tt | the dc bench with two fixed-seed mismatch samples; CI runs them at ss (row stage2_mismatch of signoff/mismatch.toml), tt and ff run here (doc/corners.rst) |
 | make wake-offset | the wake at ss with the stage-2 replica offset moved by four sigma either way, a design run outside CI |
 | make test | pytest of the measurement code and the logic replay |
-| make check | tables, tests and layout, then `signoff run` on signoff/sevdel.toml with signoff/core.toml niced beside it, the core's log printed after |
+| make check | the tables and the tests beside the layout and `signoff run` on signoff/sevdel.toml, with signoff/mismatch.toml beside it and signoff/core.toml niced beside it; their logs are printed in that order |
 | make sndr | not built yet (signoff/pending) |
 
 ## Files
@@ -150,5 +158,5 @@ Other targets are listed below.
 | rtl/ | cancel.sv, the cancellation logic |
 | sevdel/ | measurements, tables and the dc command bench (Python) |
 | tests/ | pytest tests, tests/cases for inputs, tests/faults for planted faults |
-| signoff/ | sevdel.toml, core.toml, the locked limits and the pending list |
+| signoff/ | sevdel.toml, mismatch.toml, core.toml, blocks.toml (the blocks and benches of the first two), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and run times |

@@ -61,11 +61,24 @@ def worst(slacks):
     return min(setup for setup, _ in slacks), min(hold for _, hold in slacks)
 
 
+# A make that calls this bench (make -j3 check) passes its job settings down
+# through these variables, and the flow's Makefile, run with them, started
+# its floorplan before the synthesis that it needs (CI14). The flow sets its
+# own parallelism with NUM_CORES.
+CALLER_MAKE = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
+def flow_environment(base):
+    """The environment of the flow: the caller's, less its make settings."""
+    environment = {key: value for key, value in base.items() if key not in CALLER_MAKE}
+    return environment | {"TMPDIR": "/tmp", "SEVDEL_ROOT": str(ROOT)}
+
+
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/flow")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     pdk_root = os.environ["PDK_ROOT"]
-    environment = os.environ | {"TMPDIR": "/tmp", "SEVDEL_ROOT": str(ROOT)}
+    environment = flow_environment(os.environ)
     _run(["make", "-f", f"{os.environ['FLOW_HOME']}/Makefile",
           f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={workdir}",
           f"NUM_CORES={min(4, os.cpu_count() or 1)}"], workdir / "flow.log", environment, 1800)

@@ -35,3 +35,13 @@ def test_worst_slack_in_both_orders(slacks):
 def test_no_corner_fails():
     with pytest.raises(ValueError):
         bench_flow.worst([])
+
+
+def test_flow_environment_drops_the_callers_make_settings():
+    caller = {"PATH": "/usr/bin", "MAKEFLAGS": "-j3 --jobserver-auth=fifo:/tmp/x",
+              "MFLAGS": "-j3", "MAKELEVEL": "1", "MAKEOVERRIDES": "", "TMPDIR": "/var/tmp"}
+    environment = bench_flow.flow_environment(caller)
+    assert not {"MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"} & environment.keys()
+    assert environment["PATH"] == "/usr/bin"
+    assert environment["TMPDIR"] == "/tmp"
+    assert "MAKEFLAGS" in caller

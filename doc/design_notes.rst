@@ -776,3 +776,24 @@ The item stays open in signoff/pending (servo-range-ss). Its way out is
 an earlier end of HOLD, which needs the wake precharge to hold first
 (section 35), and then a loop fast enough to remove four sigma within
 the time that is left.
+
+42 The flow bench under a parallel make
+=======================================
+
+make check now runs the tables and the tests beside the sign-off with
+make -j3 (doc/timing.rst, section 13). In the fresh-clone run CI14 of
+commit bbbb728 the flow bench then failed: its make of the
+OpenROAD-flow-scripts Makefile inherited the job settings of the calling
+make through MAKEFLAGS and MFLAGS, ran its steps in parallel, and asked
+for the floorplan's SDC before synthesis had written it ("No rule to make
+target ... 2_1_floorplan.sdc"). Rows flow_drc, flow_setup and flow_hold
+gave no value and signoff/sevdel.toml ended SIGNOFF FAIL.
+
+The bench now gives the flow the caller's environment less MAKEFLAGS,
+MFLAGS, MAKELEVEL and MAKEOVERRIDES (sevdel.bench_flow.flow_environment,
+with a test); the flow takes its parallelism from NUM_CORES alone. Run by
+signoff sim with MAKEFLAGS=-j3 set, the old bench failed in the same way
+(build/signoff/flow-j3-old) and the new one passed with 0 violations and
+33.403 and 0.152 ns of setup and hold slack, CI11's figures
+(build/signoff/flow-j3 and flow-j3-old, 21 December 2026, 23:12 to
+23:16 UTC).

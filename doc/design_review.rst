@@ -282,8 +282,12 @@ The cases raised on the revised plan are listed below.
      - A trustworthy tolerance makes the ss dc run too long for CI.
      - high
      - reltol 3e-4 (D3). The dc and sine runs start first, because the
-       locked file lists their rows first. Run times are in
-       doc/timing.rst.
+       locked file lists their rows first, and the two stage2_mismatch
+       samples start with them from a configuration of their own,
+       signoff/mismatch.toml. CI took 77 minutes (CI14) and, on a slow
+       evening of the same machine, 117.5 minutes (CI15), against a
+       target of 60 and a limit of 120; the run time stays open
+       (ci-time, doc/timing.rst, section 13).
      - the time of the .ci/run recorded in doc/timing.rst.
    * - R10
      - The I2-to-tap common-mode gap moves the outer thresholds by 0.6 to

@@ -529,6 +529,11 @@ configuration as CI12, passed in 7046 s (117.4 minutes), against CI's
 limit of 120 minutes. Its machine is not this one, and its log was not
 kept.
 
+The fresh-clone .ci/run of commit 2b26c7a (CI13; 21 December 2026, from
+19:53:43 UTC, the same circuit and configuration as CI12) had not ended
+when its machine was shut down, and its log and run folders went with it.
+It has no end time, exit code, CPU count or figures.
+
 12 Device bypass and a longer step limit
 ========================================
 
@@ -655,3 +660,197 @@ timed the step 0.07 ns earlier (build/scratch/st, ngspice run by hand
 without signoff's start-up file, so its figures are comparable only with
 each other). The settle row is binding and the longer step would save about 8 of the
 106 CPU-minutes of locked short runs, so the bench keeps its step.
+
+13 The mismatch rows beside the whole part
+==========================================
+
+In CI11 the two stage2_mismatch samples began 25 minutes after the whole
+part's sign-off, because signoff starts every run of the locked rows
+before any project row (section 7), and they ended 27 and 24 minutes
+after the last nominal whole-modulator run. The whole part's three rows
+under mismatch (stage2_mismatch, wake_mismatch and wake_mismatch_fast)
+are now in a configuration of their own, signoff/mismatch.toml, which
+make signoff runs beside signoff/sevdel.toml from the start. Both include
+signoff/blocks.toml, which holds the blocks, the extracted core and the
+benches, so the decks are the same; the new file repeats the locked ss
+corner, and tests/test_signoff_config.py holds the two equal. signoff
+seeds a sample by its number, so the samples are the same parts: the
+decks and cell netlists of both configurations' wake samples at ss were
+equal line for line, and signoff sim signoff/mismatch.toml wake at ss
+with two samples (build/signoff/mm-wake, 21 December 2026, 21:51 to 21:57
+UTC) gave 0.7318 and 0.9637 us and rst_cm2_mv up to 473.38, as in CI11.
+The tables and the tests, about four minutes, now run beside the layout
+and the sign-off (make -j3) instead of before them.
+
+Two options of the dc deck were tried again on a 24-cycle cut at ss
+(build/scratch/cut, 21 December 2026, 21:21 to 21:26 UTC, four cuts and
+one full run side by side, with signoff's start-up file). The table lists
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Time points
+     - Rejected
+     - Iterations
+     - Device load
+     - Analysis
+   * - as in the deck (tstep 1 ns, trapezoidal)
+     - 8209
+     - 2081
+     - 37092
+     - 168 s
+     - 221 s
+   * - method gear
+     - 12191
+     - not printed
+     - 51481
+     - 227 s
+     - 298 s
+   * - tstep 2 ns (step limit 2 ns)
+     - 7763
+     - not printed
+     - 35729
+     - 165 s
+     - 214 s
+   * - tstep 2 ns and gear
+     - 11779
+     - not printed
+     - 50397
+     - 225 s
+     - 292 s
+
+The circuit has 6407 equations, and device evaluation is 77% of the
+analysis. Of the 264 accepted points a cycle of the settled part of the
+cut, about 100 fall in the 8 ns after each clock edge, where the clock
+generator, the latches, the 3-bit DAC's adders and the switches change
+state one after another, and about 45 in the quiet stretches, where the
+1 ns step limit sets them. Gear takes half as many points again, and a
+2 ns step limit saves 4% of the iterations, too little for a change of
+the records' integration, so the decks keep both as they are.
+
+The same full dc run at ss took 33.8 minutes alone (build/signoff/prof-ss,
+21 December 2026, 21:18:06 to 21:51:55 UTC, with four cuts beside it for
+its first 5 minutes and two wake runs for 6), and gave the figures of
+CI11 (0.0356% FS, stage2_errors 0, worst wrong decision 4.212 mV). Under
+the full load of a CI run the whole-modulator runs took 65 to 77 minutes
+each (section 11), twice as long, so eight runs side by side give this
+machine about four runs' worth of throughput, and the CPU-minutes of a
+run rise with the load.
+
+This machine is an 8-core AMD EPYC (family 23, model 1) under KVM, one
+thread a core, 8 MB of shared L3 cache and 23 GB of memory.
+
+The fresh-clone .ci/run of commit bbbb728 (CI14; 21 December 2026,
+21:53:30 to 23:10:16 UTC, empty HOME, CI=true, nothing else running) took
+76.8 minutes of wall time and 559 CPU-minutes (33369 s user and 156 s
+system time) on this machine, and exited 2. The tables (189 s) and the 339
+tests (77 s) ran beside the layout and the sign-off, which began at
+21:53:48. The table lists the runs that set the wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start
+     - End
+     - Wall time
+   * - dc at ff
+     - 21:54
+     - 22:56
+     - 62.4 min
+   * - dc at tt
+     - 21:54
+     - 23:02
+     - 67.8 min
+   * - sine at tt
+     - 21:54
+     - 23:02
+     - 68.2 min
+   * - dc at ss
+     - 21:54
+     - 23:09
+     - 75.0 min
+   * - dc at ss, sample 2 (signoff/mismatch.toml)
+     - 21:54
+     - 23:08
+     - 74.1 min
+   * - dc at ss, sample 1 (signoff/mismatch.toml)
+     - 21:54
+     - 23:10
+     - 76.5 min
+
+The mismatch samples now end with the nominal ss run instead of 24 to 27
+minutes after it, and the wall time is that of one whole-modulator run at
+ss under full load plus a minute. The short runs took 52.5 minutes
+(settle, 9 runs), 60.2 (settle2, 9), 21.7 (wake, 3 nominal), 19.9 (wake,
+the 2 mismatch samples), 17.7 (ota, 9), 13.8 (latch, 90) and 8.8 (flash,
+3) of summed wall time in signoff/sevdel.toml and signoff/mismatch.toml;
+signoff/core.toml, niced, passed in 66 minutes, its settle runs waiting
+for cores. Every figure of the three configurations equalled CI11's,
+among them dc 0.0356% FS at ss, sine 51.74 dB, settle 22.139 ns (whole
+part) and 22.196 ns (extracted core) at ss and 85 C, stage2_errors 0 in
+every run and sample, worst wrong decision 18.188 mV, wake 0.6552 us at
+ss and 0.9637 and 0.7318 us in the mismatch samples, and cm_gap 4.961 mV
+at ff. signoff/mismatch.toml and signoff/core.toml ended SIGNOFF PASS.
+signoff/sevdel.toml ended SIGNOFF FAIL on the flow bench alone, which
+make -j3 had broken (Sevdel design notes, section 42).
+
+The fresh-clone .ci/run of commit 817d7dd (CI15; 21 December 2026,
+23:17:40 to 01:15:08 UTC on 22 December, empty HOME, CI=true, nothing
+else running) took 117.5 minutes of wall time and 892 CPU-minutes (53247
+s user and 289 s system time) on the same machine, and exited 0:
+signoff/sevdel.toml ended SIGNOFF OPEN, and signoff/mismatch.toml and
+signoff/core.toml SIGNOFF PASS. Every figure equalled CI14's, and the flow
+bench, now run without the caller's make settings, gave 0 violations and
+33.403 and 0.152 ns. The same work ran about 1.5 times slower than in
+CI14: the tests took 178 s against 77 s, the whole-modulator runs 108 to
+117 minutes against 62 to 77 (table), and every short run about twice as
+long, with the same runs side by side. Nothing in the deck or the order
+of the runs differed, so the machine itself gave less that evening; a
+run of CI on it can take anywhere from 77 to 118 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start
+     - End
+     - Wall time
+   * - dc at ff
+     - 23:18
+     - 01:07
+     - 108.3 min
+   * - dc at tt
+     - 23:18
+     - 01:08
+     - 109.6 min
+   * - sine at tt
+     - 23:18
+     - 01:09
+     - 110.5 min
+   * - dc at ss
+     - 23:18
+     - 01:14
+     - 115.6 min
+   * - dc at ss, sample 1 (signoff/mismatch.toml)
+     - 23:18
+     - 01:15
+     - 116.5 min
+   * - dc at ss, sample 2 (signoff/mismatch.toml)
+     - 23:18
+     - 01:15
+     - 116.8 min
+
+The dc runs at ss ended 3.5 minutes before their 120-minute limit. The
+core's niced settle runs, which wait for cores while the whole part runs,
+came close to their 100-minute limit: at 00:57:53 UTC, with the last of
+them (ff, -40 C) at 97.9 minutes, the eight core runs then running were
+reniced from 10 to 0 by hand, and that run ended at 00:58:48, 98.8
+minutes after it began. This run therefore had one manual step, and it
+is not a clean unattended run. On this machine a slow evening takes CI to
+its 120-minute wall, so the run time stays the first open item
+(signoff/pending, ci-time): its cause is the cost of a whole-modulator
+run, which two-thirds of the CPU time goes to, and whose cut needs fewer
+device evaluations a cycle (sections 10 and 13).

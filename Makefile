@@ -61,9 +61,11 @@ test: deps rtl
 # whole part's rows under mismatch, whose two 70-minute dc samples would
 # otherwise start only after every locked run of signoff/sevdel.toml had
 # begun; beside it they start at once. The drawn core's configuration runs
-# niced, so that its 18 short runs fill the cores that the whole part
-# leaves idle while its long runs finish. Every log is printed, the whole
-# part's first, and the target fails if any of the three does.
+# niced, so that the whole part's long runs keep the cores; its 18 short
+# runs then wait for cores, and in CI15 its last settle run came within
+# 1.2 minutes of its 100-minute limit (doc/timing.rst, section 13). Every
+# log is printed, the whole part's first, and the target fails if any of
+# the three does.
 signoff: deps layout
 	@mkdir -p build; status=0; \
 	echo "== signoff run signoff/mismatch.toml (beside the whole part, log below)"; \

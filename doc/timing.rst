@@ -674,9 +674,9 @@ make signoff runs beside signoff/sevdel.toml from the start. Both include
 signoff/blocks.toml, which holds the blocks, the extracted core and the
 benches, so the decks are the same; the new file repeats the locked ss
 corner, and tests/test_signoff_config.py holds the two equal. signoff
-seeds a sample by its number, so the samples are the same parts: the
-decks and cell netlists of both configurations' wake samples at ss were
-equal line for line, and signoff sim signoff/mismatch.toml wake at ss
+seeds a sample by its number (seed 1 and 2 in both), so the samples are
+the same parts: the deck and cell netlist of both configurations' first
+wake sample at ss were equal line for line, and signoff sim signoff/mismatch.toml wake at ss
 with two samples (build/signoff/mm-wake, 21 December 2026, 21:51 to 21:57
 UTC) gave 0.7318 and 0.9637 us and rst_cm2_mv up to 473.38, as in CI11.
 The tables and the tests, about four minutes, now run beside the layout
@@ -807,9 +807,12 @@ bench, now run without the caller's make settings, gave 0 violations and
 33.403 and 0.152 ns. The same work ran about 1.5 times slower than in
 CI14: the tests took 178 s against 77 s, the whole-modulator runs 108 to
 117 minutes against 62 to 77 (table), and every short run about twice as
-long, with the same runs side by side. Nothing in the deck or the order
-of the runs differed, so the machine itself gave less that evening; a
-run of CI on it can take anywhere from 77 to 118 minutes.
+long, with the same runs side by side. The decks and the order of the
+runs were the same. The one difference in load is the flow bench, which
+failed at once in CI14 and here ran 4.8 minutes on up to four cores; that
+cannot account for the tests, which ran before it, taking twice as long,
+so the machine itself gave less that evening. A run of CI on it can take
+anywhere from 77 to 118 minutes.
 
 .. list-table::
    :header-rows: 1

@@ -63,9 +63,10 @@ test: deps rtl
 # begun; beside it they start at once. The drawn core's configuration runs
 # niced, so that the whole part's long runs keep the cores; its 18 short
 # runs then wait for cores, and in CI15 its last settle run came within
-# 1.2 minutes of its 100-minute limit (doc/timing.rst, section 13). Every
-# log is printed, the whole part's first, and the target fails if any of
-# the three does.
+# 1.2 minutes of the 100-minute limit it then had, so its benches now have
+# CI's own limit of 120 (doc/timing.rst, sections 13 and 14). Every log is
+# printed, the whole part's first, and the target fails if any of the
+# three does.
 signoff: deps layout
 	@mkdir -p build; status=0; \
 	echo "== signoff run signoff/mismatch.toml (beside the whole part, log below)"; \

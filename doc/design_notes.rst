@@ -797,3 +797,25 @@ signoff sim with MAKEFLAGS=-j3 set, the old bench failed in the same way
 33.403 and 0.152 ns of setup and hold slack, CI11's figures
 (build/signoff/flow-j3 and flow-j3-old, 21 December 2026, 23:12 to
 23:16 UTC).
+
+43 CI cut off at its limit
+==========================
+
+The project's CI run of commit 4a9c00d ended after 7199 s, one second
+inside CI's limit of 120 minutes, with signoff/core.toml failed on its
+spec runs; the lines that CI kept do not say which run failed or why.
+Two causes can add up to that. The niced core's benches had 100 minutes
+a run, counted from the run's start, so a settle run that waits for cores
+behind the whole part's runs can time out while it waits (in CI15, on
+this machine, the last took 99.0 minutes). And the whole sign-off is bound by its work:
+a model of the runs on eight cores gives 70 to 74 minutes for every
+split of the cores between the three configurations, against 77 measured
+in CI14, and this machine runs the same deck half as fast again at some
+times as at others (doc/timing.rst, section 14).
+
+The core's benches now have CI's own limit of 120 minutes and the wake
+bench 60, so a slow machine fails only at CI's own wall. That does not
+shorten CI: the whole-modulator runs, two thirds of the CPU time, must
+take about a third less, and the 854 transistors of the logic (latches,
+3-bit DAC decoder, clock generator, servo hold register) are where that
+cut lies. The run time stays open (signoff/pending, ci-time).

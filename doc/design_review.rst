@@ -284,10 +284,14 @@ The cases raised on the revised plan are listed below.
      - reltol 3e-4 (D3). The dc and sine runs start first, because the
        locked file lists their rows first, and the two stage2_mismatch
        samples start with them from a configuration of their own,
-       signoff/mismatch.toml. CI took 77 minutes (CI14) and, on a slow
-       evening of the same machine, 117.5 minutes (CI15), against a
-       target of 60 and a limit of 120; the run time stays open
-       (ci-time, doc/timing.rst, section 13).
+       signoff/mismatch.toml. CI took 77 minutes (CI14), 117.5 (CI15)
+       and 99.5 (CI16) on the same machine, against a target of 60 and a
+       limit of 120, and the project's CI run of 4a9c00d failed one second
+       inside that limit. The core's benches now have CI's own 120 minutes, so
+       its niced runs can no longer time out while they wait. The run is
+       bound by its work: the target needs the whole-modulator runs about
+       a third shorter, through fewer logic transistors, and stays open
+       (ci-time, doc/timing.rst, section 14; design note 43).
      - the time of the .ci/run recorded in doc/timing.rst.
    * - R10
      - The I2-to-tap common-mode gap moves the outer thresholds by 0.6 to

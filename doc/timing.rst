@@ -857,3 +857,157 @@ its 120-minute wall, so the run time stays the first open item
 (signoff/pending, ci-time): its cause is the cost of a whole-modulator
 run, which two-thirds of the CPU time goes to, and whose cut needs fewer
 device evaluations a cycle (sections 10 and 13).
+
+14 A run-time budget bound by work
+==================================
+
+The project's CI run of commit 4a9c00d, which holds the configuration of
+CI15, ended after 7199 s, one second inside CI's limit of 120 minutes,
+with exit code 2 and signoff/core.toml failed on its spec runs; its log
+was not kept beyond the last lines that CI printed, which do not say
+whether a time-out of the core's runs or the limit itself ended it.
+Either way the machine that ran it was at least as slow as this one on
+the evening of CI15.
+
+Load and speed of this machine. A 16-cycle cut of the dc deck at ss
+(1.0 us, wake included, build/scratch/cont, 22 December 2026, with
+signoff's start-up file) was run alone and side by side with copies of
+itself. The table lists the user time of each run. The same deck alone
+took 139 s at 03:26 UTC and 217 s at 03:38 UTC, so the machine's speed
+moves by half again within minutes, whatever runs on it; beside that
+spread, eight runs side by side cost each run about 1.7 times its
+fastest time alone, and four about as much as eight.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs side by side
+     - User time of each run
+   * - 1 (03:25 to 03:28 UTC)
+     - 139 s
+   * - 8 (03:28 to 03:32 UTC)
+     - 203 to 274 s, mean 239 s
+   * - 4 (03:32 to 03:37 UTC)
+     - 187 to 278 s, mean 231 s
+   * - 1 (03:37 to 03:41 UTC)
+     - 217 s
+
+The cut took 3985 accepted and 1325 rejected time points and 23940
+transient iterations, 266 points a cycle over its last eight cycles: 113
+of them in the 7 ns after the rising CLK edge and 93 in the 5 ns after
+the falling edge, at steps of about 50 ps from the P2 fall through the
+strobe, the latch decisions and the rise of P1D, and about one a
+nanosecond in the quiet rest of the cycle. The supplies and references
+do not set these steps: the same cut with 1 milliohm instead of 0.5 ohm in
+series with VDDA and VDDD took 4162 and 1431 points and 25120
+iterations, with 100 pF on VDDA and VDDD 3986, 1332 and 23975, and with
+100 pF on REFP, REFN and VCM 3989, 1334 and 23920 (build/scratch/cont,
+v0 to v3, run side by side).
+
+Device evaluation by block. Device evaluation is three quarters of the
+analysis (section 13), and it is spread over the transistors by count.
+The whole part holds 1143 transistors: the eight latches 264 (33 each),
+the 3-bit DAC 252 (220 in its adders and decoder, kit cells, and 32 tap
+switches), the clock generator 226, the stage-2 servo 139 (108 in its
+six-stage hold register), the two integrators 99 and 115, the 1-bit DAC's
+kit cells 24, the bias cell 20 and the string 4. The logic is 854 of the
+1143. A cut of the whole-modulator runs at their cause means fewer of
+these transistors and fewer gates in turn after each clock edge; the
+candidates counted so far are the 3-bit DAC's decoder on the project's
+own gates (about 38 fewer), and one counter for both RST and the
+servo's HOLD in place of the five-stage wake register and the six-stage
+hold register (about 100 fewer), together about an eighth of the
+transistors. Neither is built.
+
+The settle benches with KLU. The settle and settle2 decks, 27 runs in the
+two configurations, use ngspice's default solver (Sevdel design notes,
+section 34). At ss the settle deck with KLU (a scratch copy of commit
+4a9c00d, build/signoff/st-klu in it) took 168 s of analysis at 85 C against 309 s without
+(build/signoff/st-base, which gave the figures of CI15: 21.065, 21.263
+and 22.139 ns at -40, 27 and 85 C), with the same count of time points.
+At -40 and 27 C its operating point put every SR latch and the
+synchronizer's and hold register's flip-flops at their symmetric,
+metastable point (Q and QB both at 0.68 to 0.73 V), and the transients
+had not ended after eight minutes. ``.nodeset`` hints on those nodes were
+lost in the gmin stepping that KLU then needed. ``.ic`` on the same nodes
+held them: the transients at -40 and 27 C took 208 and 239 s against 276
+and 327 s, but at 85 C gmin and source stepping both failed and ngspice
+fell back to a transient operating point. The runs were stopped before
+their figures were read. An operating point that depends on the solver's
+rounding is no base for a binding row, so the settle decks keep the
+default solver.
+
+A list-scheduling model of the runs of CI14 on eight cores (a scratch
+script, not kept), each run
+sharing the cores equally and running 1.7 times slower than alone when
+eight run, gives 71 minutes against the 77 of CI14. Every split of the
+cores between the three configurations that was modelled (-j limits of 2
+to 8 on each, the core niced or not) gives 70 to 74 minutes: the run is
+bound by its work, not by its order. The model gives 58 minutes with the
+whole-modulator runs 30% shorter and 65 with the short runs 30% shorter.
+The run-time target therefore needs the whole-modulator runs cut by about
+a third, which the candidates above do not reach on their own.
+
+The core's benches had 100 minutes, and in CI15 a niced settle run there
+took 99.0, because a run's minutes count from its start, waiting
+included. They now have CI's own limit of 120 minutes, as the whole
+part's long benches have, so a slow machine fails only at CI's own wall.
+The wake bench, whose mismatch samples run in the busiest part of a CI
+run and took up to 19.2 minutes in CI15 against the default 30, now has
+60.
+
+The same 16-cycle cut with ``option itl4=30`` (the transient iteration
+limit a time point, 10 by default) took exactly the same 3985 accepted
+and 1325 rejected points and 23940 iterations (build/scratch/cont, i10
+and i30, 05:53 to 05:56 UTC, beside the last three runs of CI16): no time
+point reaches the limit, so every rejected point is one whose truncation
+error was too large, and the limit is no lever.
+
+The fresh-clone .ci/run of commit a32b2e8 (CI16; 22 December 2026,
+04:17:23 to 05:56:52 UTC, empty HOME, CI=true, nothing else running but
+the two cuts above for its last four minutes) took 99.5 minutes of wall
+time and 749 CPU-minutes (44708 s user and 245 s system time) on this
+machine, and exited 0: signoff/sevdel.toml ended SIGNOFF OPEN, and
+signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS. Every figure
+equalled CI15's. Its short runs took about 1.8 times as long as in CI14
+and about as long as in CI15 (wake at ss 14.2 minutes, settle 8.8 to
+13.0), and its whole-modulator runs 1.2 to 1.3 times as long as in CI14
+(table). The core's niced settle runs took up to 84.4 minutes of the 120
+they now have and ended at 05:48, before the last whole-modulator runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start
+     - End
+     - Wall time
+   * - dc at ff
+     - 04:18
+     - 05:48
+     - 89.7 min
+   * - dc at tt
+     - 04:18
+     - 05:49
+     - 91.2 min
+   * - sine at tt
+     - 04:18
+     - 05:49
+     - 91.5 min
+   * - dc at ss, sample 1 (signoff/mismatch.toml)
+     - 04:18
+     - 05:56
+     - 97.9 min
+   * - dc at ss, sample 2 (signoff/mismatch.toml)
+     - 04:18
+     - 05:56
+     - 98.1 min
+   * - dc at ss
+     - 04:18
+     - 05:57
+     - 98.9 min
+
+Three fresh-clone runs of the same work on this machine have now taken
+77, 117 and 100 minutes, 559 to 892 CPU-minutes, against a target of 60
+minutes and 300 CPU-minutes. The run time stays open (signoff/pending,
+ci-time).

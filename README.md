@@ -43,41 +43,42 @@ the temperatures and the mismatch samples that the row names.
 | Row | Limit | Result | Worst at | Source | Run |
 | --- | --- | --- | --- | --- | --- |
 | SNDR at -6 dBFS, 4096 cycles | >= 56 dB | not built | | model | |
-| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.036% | ss | extracted core | CI15 |
-| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 51.74 dB | tt | extracted core | CI15 |
-| First-integrator settling to 0.5% of the settled value | <= 25 ns | 22.139 ns (whole part) | ss 85 C | extracted core | CI15 |
-| OTA DC gain, at OTA1's 15 uA | >= 60 dB | 64.08 dB | ss 85 C | extracted | CI15 |
-| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 73.13 deg | tt -40 C | extracted | CI15 |
-| OTA common-mode loop phase margin | >= 45 deg | 82.50 deg | ff -40 C | extracted | CI15 |
-| Core DRC (KLayout and Magic), LVS | 0, match | 0, match | ota, cmfb, int1_sc | extracted | CI15 |
-| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 4.2 mV) | ss | extracted core | CI15 |
-| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 18.2 mV, 8.8 mV rms) | ss sample 1 | extracted core | CI15 |
-| 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic | CI15 |
-| Stage-2 coefficient c | <= 0.5% | 0.67% (out of reach, three attempts) | ss -40 C | extracted core | CI15 |
-| I2 common mode against the taps' mid-point | <= 5 mV | 4.96 mV | ff | extracted core | CI15 |
-| Strobe after the P2D fall | >= 0.2 ns | 0.609 ns | ff 27 C | extracted core | CI15 |
-| Shortest P1 or P2 pulse | >= 20 ns | 26.95 ns | ss | extracted core | CI15 |
-| Latch offset sigma, 30 samples | <= 15 mV | 9.28 mV (8.76 ss, 9.39 ff) | tt | schematic | CI15 |
-| Flash static error, rms, 3 samples | <= 15 mV | 13.88 mV | tt sample 2 | schematic | CI15 |
-| String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic | CI15 |
-| Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI15 |
-| Wake-up from EN | <= 1 us | 0.655 us | ss | extracted core | CI15 |
-| Wake-up, stretch | <= 0.5 us | 0.655 us (missed, stretch) | ss | extracted core | CI15 |
-| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.964 us | ss sample 1 | extracted core | CI15 |
-| Output common modes from VCM during RST (printed) | | 473 mV | ss sample 2, I2 | extracted core | CI15 |
-| Supply power | <= 5 mW | 3.73 mW | tt | extracted core | CI15 |
-| Power-down current | <= 5 uA | 2.20 uA | ff | extracted core | CI15 |
-| Bias start-up after a supply ramp | <= 1 us | 0.0087 us | ss -40 C | schematic | CI15 |
-| OTA gain over a 0.25 V swing | >= 60 dB | 60.56 dB | ss 85 C | extracted core | CI15 |
-| Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic | CI15 |
-| Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic | CI15 |
-| Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic | CI15 |
+| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.036% | ss | extracted core | CI16 |
+| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 51.74 dB | tt | extracted core | CI16 |
+| First-integrator settling to 0.5% of the settled value | <= 25 ns | 22.139 ns (whole part) | ss 85 C | extracted core | CI16 |
+| OTA DC gain, at OTA1's 15 uA | >= 60 dB | 64.08 dB | ss 85 C | extracted | CI16 |
+| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 73.13 deg | tt -40 C | extracted | CI16 |
+| OTA common-mode loop phase margin | >= 45 deg | 82.50 deg | ff -40 C | extracted | CI16 |
+| Core DRC (KLayout and Magic), LVS | 0, match | 0, match | ota, cmfb, int1_sc | extracted | CI16 |
+| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 4.2 mV) | ss | extracted core | CI16 |
+| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 18.2 mV, 8.8 mV rms) | ss sample 1 | extracted core | CI16 |
+| 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic | CI16 |
+| Stage-2 coefficient c | <= 0.5% | 0.67% (out of reach, three attempts) | ss -40 C | extracted core | CI16 |
+| I2 common mode against the taps' mid-point | <= 5 mV | 4.96 mV | ff | extracted core | CI16 |
+| Strobe after the P2D fall | >= 0.2 ns | 0.609 ns | ff 27 C | extracted core | CI16 |
+| Shortest P1 or P2 pulse | >= 20 ns | 26.95 ns | ss | extracted core | CI16 |
+| Latch offset sigma, 30 samples | <= 15 mV | 9.28 mV (8.76 ss, 9.39 ff) | tt | schematic | CI16 |
+| Flash static error, rms, 3 samples | <= 15 mV | 13.88 mV | tt sample 2 | schematic | CI16 |
+| String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic | CI16 |
+| Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI16 |
+| Wake-up from EN | <= 1 us | 0.655 us | ss | extracted core | CI16 |
+| Wake-up, stretch | <= 0.5 us | 0.655 us (missed, stretch) | ss | extracted core | CI16 |
+| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.964 us | ss sample 1 | extracted core | CI16 |
+| Output common modes from VCM during RST (printed) | | 473 mV | ss sample 2, I2 | extracted core | CI16 |
+| Supply power | <= 5 mW | 3.73 mW | tt | extracted core | CI16 |
+| Power-down current | <= 5 uA | 2.20 uA | ff | extracted core | CI16 |
+| Bias start-up after a supply ramp | <= 1 us | 0.0087 us | ss -40 C | schematic | CI16 |
+| OTA gain over a 0.25 V swing | >= 60 dB | 60.56 dB | ss 85 C | extracted core | CI16 |
+| Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic | CI16 |
+| Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic | CI16 |
+| Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic | CI16 |
 
 The runs are listed below.
 
 | Run | What it is |
 | --- | --- |
-| CI15 | fresh-clone .ci/run of commit 817d7dd, 21 December 2026, 23:17 UTC to 01:15 UTC on 22 December, 117.5 minutes and 892 CPU-minutes on a slow evening of the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS; the core's last niced settle runs were reniced by hand 55 s before the last of them ended, near its 100-minute limit (doc/timing.rst, section 13) |
+| CI16 | fresh-clone .ci/run of commit a32b2e8, 22 December 2026, 04:17 to 05:57 UTC, 99.5 minutes and 749 CPU-minutes on the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS, unattended; every figure equals CI15's (doc/timing.rst, section 14) |
+| CI15 | fresh-clone .ci/run of commit 817d7dd, 21 December 2026, 23:17 UTC to 01:15 UTC on 22 December, 117.5 minutes and 892 CPU-minutes on a slow evening of the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS; the core's last niced settle runs were reniced by hand 55 s before the last of them ended, near the 100-minute limit they then had (doc/timing.rst, section 13) |
 | CI14 | fresh-clone .ci/run of commit bbbb728, the same circuit, 21 December 2026, 21:53 to 23:10 UTC, 76.8 minutes and 559 CPU-minutes, exit 2: signoff/sevdel.toml failed on the flow bench alone, which make -j3 had broken (Sevdel design notes, section 42); every figure equals CI15's |
 | CI11 | fresh-clone .ci/run of commit 619bb2a, the same circuit, 21 December 2026, 12:12 to 13:57 UTC, 105 minutes on an earlier 8-core Intel machine, exit 2 on two faults since fixed; every figure equals CI15's (doc/timing.rst, section 11) |
 | wake tt, wake-offset | signoff sim signoff/sevdel.toml wake at tt with two samples, and at ss with the replica offset at four sigma either way, on this circuit (build/signoff/n3-wake-tt-mm, n3-wake-offset) |

@@ -818,4 +818,6 @@ bench 60, so a slow machine fails only at CI's own wall. That does not
 shorten CI: the whole-modulator runs, two thirds of the CPU time, must
 take about a third less, and the 854 transistors of the logic (latches,
 3-bit DAC decoder, clock generator, servo hold register) are where that
-cut lies. The run time stays open (signoff/pending, ci-time).
+cut lies: an ideal stand-in for the 3-bit DAC, for one measurement only,
+took 28% off a 16-cycle cut (doc/timing.rst, section 14). The run time
+stays open (signoff/pending, ci-time).

@@ -919,6 +919,21 @@ servo's HOLD in place of the five-stage wake register and the six-stage
 hold register (about 100 fewer), together about an eighth of the
 transistors. Neither is built.
 
+The 3-bit DAC's share was measured once. For that measurement only, its
+adders, decoder and switches in the 16-cycle cut were replaced by ideal
+sources that put TAP(4k) and TAP(28-4k) on D2P and D2N through 500 ohm,
+k the number of T above half of VDDD (build/scratch/cont, p0 and p1, side
+by side, 06:03 to 06:06 UTC). The cut then took 3780 accepted and 1250
+rejected points and 21569 iterations against 3985, 1325 and 23940, and
+118 s against 164 s of user time: the 3-bit DAC costs 28% of a
+whole-modulator run, more than its 22% of the transistors, because its
+adders switch one after another after each strobe. A 3-bit DAC whose
+levels need no adders, such as seven unit capacitors each switched by
+one bit of T, whose charge is the ones count for every code, would
+remove most of it; it changes the second integrator's capacitor array,
+so it needs its own benches and rows (cap_ratio, settle2_c, dac3_codes)
+again.
+
 The settle benches with KLU. The settle and settle2 decks, 27 runs in the
 two configurations, use ngspice's default solver (Sevdel design notes,
 section 34). At ss the settle deck with KLU (a scratch copy of commit

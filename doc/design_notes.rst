@@ -807,8 +807,9 @@ spec runs; the lines that CI kept do not say which run failed or why.
 Two causes can add up to that. The niced core's benches had 100 minutes
 a run, counted from the run's start, so a settle run that waits for cores
 behind the whole part's runs can time out while it waits (in CI15, on
-this machine, the last took 99.0 minutes). And the whole sign-off is bound by its work:
-a model of the runs on eight cores gives 70 to 74 minutes for every
+this machine, the last took 99.0 minutes). And the whole sign-off is
+bound by its work: a model of the runs on eight cores gives 70 to 74
+minutes for every
 split of the cores between the three configurations, against 77 measured
 in CI14, and this machine runs the same deck half as fast again at some
 times as at others (doc/timing.rst, section 14).

@@ -288,7 +288,7 @@ The cases raised on the revised plan are listed below.
        and 99.5 (CI16) on the same machine, against a target of 60 and a
        limit of 120, and the project's CI run of 4a9c00d failed one second
        inside that limit. The core's benches now have CI's own 120 minutes, so
-       its niced runs can no longer time out while they wait. The run is
+       its niced runs can no longer time out before CI's own wall. The run is
        bound by its work: the target needs the whole-modulator runs about
        a third shorter, through fewer logic transistors, and stays open
        (ci-time, doc/timing.rst, section 14; design note 43).

@@ -904,6 +904,14 @@ iterations, with 100 pF on VDDA and VDDD 3986, 1332 and 23975, and with
 100 pF on REFP, REFN and VCM 3989, 1334 and 23920 (build/scratch/cont,
 v0 to v3, run side by side).
 
+The same 16-cycle cut with ``option itl4=30`` (the transient iteration
+limit a time point, 10 by default) took exactly the same 3985 accepted
+and 1325 rejected points and 23940 iterations (build/scratch/cont, i10
+and i30, 05:53 to 05:56 UTC, beside the last three runs of CI16, below):
+no time
+point reaches the limit, so every rejected point is one whose truncation
+error was too large, and the limit is no lever.
+
 Device evaluation by block. Device evaluation is three quarters of the
 analysis (section 13), and it is spread over the transistors by count.
 The whole part holds 1143 transistors: the eight latches 264 (33 each),
@@ -937,9 +945,10 @@ again.
 The settle benches with KLU. The settle and settle2 decks, 27 runs in the
 two configurations, use ngspice's default solver (Sevdel design notes,
 section 34). At ss the settle deck with KLU (a scratch copy of commit
-4a9c00d, build/signoff/st-klu in it) took 168 s of analysis at 85 C against 309 s without
-(build/signoff/st-base, which gave the figures of CI15: 21.065, 21.263
-and 22.139 ns at -40, 27 and 85 C), with the same count of time points.
+4a9c00d, build/signoff/st-klu in it) took 168 s of analysis at 85 C
+against 309 s without (build/signoff/st-base, which gave the figures of
+CI15: 21.065, 21.263 and 22.139 ns at -40, 27 and 85 C), with the same
+count of time points.
 At -40 and 27 C its operating point put every SR latch and the
 synchronizer's and hold register's flip-flops at their symmetric,
 metastable point (Q and QB both at 0.68 to 0.73 V), and the transients
@@ -953,9 +962,9 @@ rounding is no base for a binding row, so the settle decks keep the
 default solver.
 
 A list-scheduling model of the runs of CI14 on eight cores (a scratch
-script, not kept), each run
-sharing the cores equally and running 1.7 times slower than alone when
-eight run, gives 71 minutes against the 77 of CI14. Every split of the
+script, not kept), each run sharing the cores equally and running 1.7
+times slower than alone when eight run, gives 71 minutes against the 77
+of CI14. Every split of the
 cores between the three configurations that was modelled (-j limits of 2
 to 8 on each, the core niced or not) gives 70 to 74 minutes: the run is
 bound by its work, not by its order. The model gives 58 minutes with the
@@ -970,13 +979,6 @@ part's long benches have, so a slow machine fails only at CI's own wall.
 The wake bench, whose mismatch samples run in the busiest part of a CI
 run and took up to 19.2 minutes in CI15 against the default 30, now has
 60.
-
-The same 16-cycle cut with ``option itl4=30`` (the transient iteration
-limit a time point, 10 by default) took exactly the same 3985 accepted
-and 1325 rejected points and 23940 iterations (build/scratch/cont, i10
-and i30, 05:53 to 05:56 UTC, beside the last three runs of CI16): no time
-point reaches the limit, so every rejected point is one whose truncation
-error was too large, and the limit is no lever.
 
 The fresh-clone .ci/run of commit a32b2e8 (CI16; 22 December 2026,
 04:17:23 to 05:56:52 UTC, empty HOME, CI=true, nothing else running but

@@ -908,9 +908,8 @@ The same 16-cycle cut with ``option itl4=30`` (the transient iteration
 limit a time point, 10 by default) took exactly the same 3985 accepted
 and 1325 rejected points and 23940 iterations (build/scratch/cont, i10
 and i30, 05:53 to 05:56 UTC, beside the last three runs of CI16, below):
-no time
-point reaches the limit, so every rejected point is one whose truncation
-error was too large, and the limit is no lever.
+no time point reaches the limit, so every rejected point is one whose
+truncation error was too large, and the limit is no lever.
 
 Device evaluation by block. Device evaluation is three quarters of the
 analysis (section 13), and it is spread over the transistors by count.

@@ -29,7 +29,7 @@ def leaves():
 
 def floorplan(cells):
     """The OTA above, the CMFB to its right, the capacitor array and switches below."""
-    core = gdstk.Cell("sevdel_core")
+    core = gdstk.Cell("int1")
     (ota_x0, ota_y0), (ota_x1, _) = cells["ota"].bounding_box()
     (sc_x0, sc_y0), (sc_x1, sc_y1) = cells["int1_sc"].bounding_box()
     (cm_x0, cm_y0), _ = cells["cmfb"].bounding_box()
@@ -92,7 +92,7 @@ def main():
     for name, cell in cells.items():
         kit.write(cell, out / f"{name}.gds")
     core = floorplan(cells)
-    kit.write(core, out / "sevdel_core.gds")
+    kit.write(core, out / "int1.gds")
     (x0, y0), (x1, y1) = core.bounding_box()
     print(f"core {x1 - x0:.1f} x {y1 - y0:.1f} um")
     if options.plot:

@@ -38,9 +38,9 @@ wake-offset: deps layout
 	signoff sim $(CONFIG) wake --corner ss --samples 0 --at replica_offset=0.0834,-0.0834 --out build/signoff/wake-offset
 
 # ---------------------------------------------------------------- layout
-# The leaf GDS of the core go to build/layout, with Magic's extraction of
-# each (signoff extract) and its parallel fingers merged (layout/merge.py),
-# which both configurations simulate.
+# The core's leaves and the wired int1 go to build/layout as GDS, with
+# Magic's extraction of each (signoff extract) and its parallel fingers
+# merged (layout/merge.py), which every configuration simulates.
 layout: deps
 	$(PYTHON) -m layout.core --plot build/layout/core_layout.png --netlists
 

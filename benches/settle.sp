@@ -6,7 +6,7 @@ first-integrator settling on a 0.5 V differential step, loaded by stage 2 and th
 .include spice/int2.spice
 
 * The blocks around the core stay schematic in the analog configuration of
-* the drawn core, which lists only ota, cmfb and int1_sc, so the deck brings
+* the drawn core, which lists only int1 and its leaves, so the deck brings
 * them itself. Where they are cells of the configuration, its copies come
 * first and these are ignored.
 .include spice/bias.spice

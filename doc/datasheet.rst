@@ -178,15 +178,29 @@ The leaf blocks are listed below.
 6 Core layout
 =============
 
-The first-integrator core (ota, cmfb and int1_sc) is drawn by
-layout/core.py (`make layout`) with gdstk, from the kit's own device
-generators run in Magic. Each cell is a leaf with its own GDS in
-build/layout, and signoff/core.toml checks it with the kit's KLayout and
-Magic rules, matches it against its schematic and simulates its extracted
-netlist. The extracted netlist is Magic's, with the fingers of each
-transistor merged into one multiplied instance (layout/merge.py), and every
-bench of signoff/sevdel.toml simulates the core from it. The plot below is written by the same script (placed core,
-175.5 x 292.6 um) and copied from build/layout/core_layout.png.
+The first integrator is drawn as one cell, int1, by layout/int1.py
+(`make layout`) with gdstk. It places the three leaf cells, each drawn from
+the kit's own device generators run in Magic, wires them and labels every
+port. int1_sc is flipped so that its switches and tracks face the OTA
+above it, and the OTA is mirrored so that its OUTP and OUTN trunks stand
+over the output tracks. The summing nodes leave the INN and INP trunks,
+jog out past the OTA's edge and drop straight onto the SP and SN tracks,
+so no output runs beside them. The CMFB sits to the right of the OTA and
+takes OUTP and OUTN from the output tracks below it. A channel of met3
+tracks between the array and the OTA carries IB and PD to the left edge
+and CMC, VBC, VCM, P1B and P2B to the CMFB, crossed by met4 drops. The summing-node,
+output and OTA supply routes of the P and N halves are mirror images about
+the array's axis.
+
+signoff/core.toml checks int1 and each leaf with the kit's KLayout and
+Magic rules and matches each against its schematic. Its settle bench
+simulates int1 from Magic's extraction with the fingers of each transistor
+merged into one multiplied instance (layout/merge.py), routing included.
+The whole-part benches of signoff/sevdel.toml and signoff/mismatch.toml
+simulate the three extracted leaves joined by ideal wires, which
+signoff/pending lists (int1-whole-part). The plot below (int1, 175.5 x
+289.6 um) is written by the same script and copied from
+build/layout/core_layout.png.
 
 .. image:: core_layout.png
 
@@ -198,6 +212,11 @@ The matching measures of each cell are listed below.
    * - Cell
      - Size
      - Floorplan and matching
+   * - int1
+     - 175.5 x 289.6 um
+     - The three leaves below, wired. Each summing node and each output
+       reaches the OTA on one met4 drop, the P drops the mirror image of
+       the N drops.
    * - int1_sc
      - 175.5 x 104.2 um
      - Cs1 and Cf1 of both sides in one 6 x 2 common-centroid array of

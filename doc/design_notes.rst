@@ -822,3 +822,40 @@ take about a third less, and the 854 transistors of the logic (latches,
 cut lies: an ideal stand-in for the 3-bit DAC, for one measurement only,
 took 28% off a 16-cycle cut (doc/timing.rst, section 14). The run time
 stays open (signoff/pending, ci-time).
+
+44 The core drawn as unwired leaves
+===================================
+
+The first-integrator core was written as a placement of ota, cmfb and
+int1_sc with no wiring between them and no port labels, and
+signoff/core.toml judged the three leaves one by one. Nothing matched the
+core against spice/int1.spice, and every bench joined the extracted leaves
+by ideal wires, so the routing capacitance of the summing nodes and outputs
+was in no figure. With int1 added to signoff/core.toml as a drawn cell, its
+LVS failed for want of labelled ports.
+
+int1 is now drawn and wired by layout/int1.py and passes both DRC decks and
+LVS. In a first routing the SP and SN drops ran beside the OUTP and OUTN
+drops at a 0.9 um pitch. That added 8.4 fF across each Cf1 (Magic's
+extraction, make layout) and raised the worst step error of the settle
+bench at tt from 0.14% to 0.37%. The summing-node drops now jog out past
+the OTA's edge, which leaves under 0.6 fF across each Cf1 and a step error
+of 0.11% (signoff sim at tt, build/signoff/w-settle-base-tt,
+w-settle-int1-tt and w-settle-final-tt, 22 December 2026).
+
+The wired int1 was also tried in the whole-part benches in place of the
+leaves, and was left out as a failed attempt. With the replica offset at +4
+sigma (make wake-offset) the wake at ss took 1.161 us against 0.988 us on
+the leaves, over a tenth worse on a listed miss (servo-range-ss). The two
+ss samples of wake_mismatch took 1.057 and 1.133 us against 0.964 and 0.732
+us on the same draws (a scratch copy of the netlist with its devices in the
+leaves' order), and 0.94 and 1.69 us in Magic's device order, which draws
+other parts. The nominal wake at ss moved only from 0.655 (CI16) to 0.661
+us. In every slow case CM2 settles last and comes in at a few mV a cycle
+near the edge of its 10 mV band. The 12 to 18 fF that the routes add to the
+summing nodes and outputs move the final CM2 by up to 2 mV on the same
+draws, and that moves its crossing by several cycles (signoff sim at ss,
+build/signoff/w-wake-offset-base, w-wake-offset-int1, w-wake-ss-int1,
+w-wake-mm-base, w-wake-mm-ordered2 and w-wake-mm-ss2, 22 December 2026).
+The whole part keeps the leaves until the wake precharge (wake-precharge)
+brings CM2 in faster, and signoff/pending lists the gap (int1-whole-part).

@@ -397,3 +397,8 @@ it. All three are listed in signoff/pending until then.
      - Carried by the next step: read it after EN falls as well and print
        the larger.
      - signoff/pending, pd-after-burst.
+   * - D12
+     - The core was three unwired leaves, so no LVS or simulation held its routing.
+     - medium
+     - int1 drawn, wired and simulated extracted; the whole part keeps the leaves (design note 44).
+     - int1 in signoff/core.toml; pending int1-whole-part.

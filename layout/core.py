@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# core.py  First-integrator core: leaf GDS, floorplan and plot
+# core.py  First-integrator core: leaves, int1, netlists and plot
 # ------------------------------------------------------------------
 import argparse
 import importlib
@@ -9,10 +9,10 @@ from pathlib import Path
 
 import gdstk
 
-from layout import kit, merge
+from layout import int1, kit, merge
 
 CELLS = ("ota", "cmfb", "int1_sc")
-SPACING = 10.0
+DRAWN = (*CELLS, "int1")
 
 # Layers drawn in the plot, bottom first, with their colours
 PLOT_LAYERS = [
@@ -25,19 +25,6 @@ PLOT_LAYERS = [
 def leaves():
     """Each leaf cell drawn by its own module, name -> gdstk cell."""
     return {name: importlib.import_module(f"layout.{name}").draw() for name in CELLS}
-
-
-def floorplan(cells):
-    """The OTA above, the CMFB to its right, the capacitor array and switches below."""
-    core = gdstk.Cell("int1")
-    (ota_x0, ota_y0), (ota_x1, _) = cells["ota"].bounding_box()
-    (sc_x0, sc_y0), (sc_x1, sc_y1) = cells["int1_sc"].bounding_box()
-    (cm_x0, cm_y0), _ = cells["cmfb"].bounding_box()
-    core.add(gdstk.Reference(cells["int1_sc"], (-sc_x0, -sc_y0)))
-    top = sc_y1 - sc_y0 + SPACING
-    core.add(gdstk.Reference(cells["ota"], (-ota_x0, top - ota_y0)))
-    core.add(gdstk.Reference(cells["cmfb"], (ota_x1 - ota_x0 + SPACING - cm_x0, top - cm_y0)))
-    return core
 
 
 def plot(cell, path, width_px=900):
@@ -68,12 +55,12 @@ def plot(cell, path, width_px=900):
 
 
 def netlists(out):
-    """Magic's extraction of each leaf through signoff, with parallel fingers merged."""
-    result = subprocess.run(["signoff", "extract", "layout/extract.toml", *CELLS],
+    """Magic's extraction of each drawn cell through signoff, with parallel fingers merged."""
+    result = subprocess.run(["signoff", "extract", "layout/extract.toml", *DRAWN],
                             cwd=kit.ROOT, capture_output=True, text=True, timeout=600)
     if result.returncode != 0:
         raise RuntimeError(f"signoff extract failed: {(result.stdout + result.stderr).strip()}")
-    for name in CELLS:
+    for name in DRAWN:
         if merge.main([str(kit.ROOT / "build" / "extracted" / f"{name}.spice"),
                        str(out / f"{name}.spice")]) != 0:
             raise RuntimeError(f"merging the extracted {name} failed")
@@ -82,19 +69,19 @@ def netlists(out):
 def main():
     parser = argparse.ArgumentParser(description="Draw the first-integrator core")
     parser.add_argument("--out", default=str(kit.BUILD))
-    parser.add_argument("--plot", help="PNG of the placed core")
+    parser.add_argument("--plot", help="PNG of int1")
     parser.add_argument("--netlists", action="store_true",
-                        help="also extract each leaf and merge its fingers (layout/merge.py)")
+                        help="also extract each drawn cell and merge its fingers (layout/merge.py)")
     options = parser.parse_args()
     out = Path(options.out)
 
     cells = leaves()
     for name, cell in cells.items():
         kit.write(cell, out / f"{name}.gds")
-    core = floorplan(cells)
+    core = int1.draw(cells)
     kit.write(core, out / "int1.gds")
     (x0, y0), (x1, y1) = core.bounding_box()
-    print(f"core {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    print(f"int1 {x1 - x0:.1f} x {y1 - y0:.1f} um")
     if options.plot:
         plot(core, options.plot)
     if options.netlists:

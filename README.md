@@ -34,9 +34,10 @@ one order and needs no calibration.
 The figures below come from the runs named in the Run column, which the
 table after it lists. The circuit of this revision runs its logic on the
 project's own gates (Sevdel design notes, section 39). Every whole-part
-bench simulates the extracted core (ota, cmfb and int1_sc, fingers merged)
-with the other blocks on their schematics; the rows marked extracted are
-judged on the extracted core alone in signoff/core.toml. Each figure is the
+bench simulates the three extracted leaves of the core (ota, cmfb and
+int1_sc, fingers merged) joined by ideal wires, with the other blocks on
+their schematics; the rows marked extracted are judged in
+signoff/core.toml on the wired core int1 (settling) or the OTA alone. Each figure is the
 worst over the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C),
 the temperatures and the mismatch samples that the row names.
 
@@ -107,12 +108,14 @@ rows, so in signoff/sevdel.toml their 70-minute samples started about 25
 minutes late and set the end of CI, and in a configuration of their own
 they start at once. Its ss corner repeats the locked one, and a test holds
 the two equal. signoff/core.toml (kind analog, with the locked
-core.limits.toml) checks the drawn first-integrator core (ota, cmfb and
-int1_sc) with the kit's DRC decks and LVS and runs the settle and ota
-benches on its extracted netlists. The blocks and benches of the first two
-are in signoff/blocks.toml, which both include. Their benches simulate the
-same extracted core, so both integrators run on the drawn OTA and CMFB and
-the first on the drawn capacitor array. The extracted netlists are Magic's,
+core.limits.toml) checks the drawn first-integrator core, the wired cell
+int1 and its leaves ota, cmfb and int1_sc, with the kit's DRC decks and
+LVS, and runs the settle bench on the extracted int1 and the ota bench on
+the extracted OTA. The blocks and benches of the first two are in
+signoff/blocks.toml, which both include. Their benches simulate the
+extracted leaves joined by ideal wires, so both integrators run on the
+drawn OTA and CMFB and the first on the drawn capacitor array; on the wired
+int1 the wake under mismatch failed (signoff/pending, int1-whole-part). The extracted netlists are Magic's,
 written by `signoff extract` (through layout/extract.toml) with the
 parallel fingers of each transistor merged by layout/merge.py, and signoff
 matches them against the schematic again before it simulates them.
@@ -142,7 +145,7 @@ Other targets are listed below.
 | Target | What it does |
 | --- | --- |
 | make tables | gm/ID, delay and latch tables from ngspice sweeps into build/tables, at tt, ss and ff |
-| make layout | the core's leaf GDS (ota, cmfb, int1_sc) and a plot into build/layout, with gdstk from Magic's device generators, and their extracted netlists with merged fingers |
+| make layout | the core's leaf GDS (ota, cmfb, int1_sc) and the wired int1 with a plot into build/layout, with gdstk from Magic's device generators, and their extracted netlists with merged fingers |
 | make wake CORNER=ff | wake bench: enable to settled bias, converting power, power-down current |
 | make dc, settle, settle2, dac3, ota, latch, start | one bench at CORNER |
 | make dc-mismatch CORNER=tt | the dc bench with two fixed-seed mismatch samples; CI runs them at ss (row stage2_mismatch of signoff/mismatch.toml), tt and ff run here (doc/corners.rst) |
@@ -156,7 +159,7 @@ Other targets are listed below.
 | Folder | Contents |
 | --- | --- |
 | spice/ | one leaf block a file, the logic gates (ginv, gnand2, gnor2, gnor3, gdffr) a file each, and the upper levels int1, int2, mod and sevdel |
-| layout/ | the core's cells (ota.py, cmfb.py, int1_sc.py), their floorplan (core.py), the kit primitives (kit.py), the finger merge of the extraction (merge.py, extract.toml) |
+| layout/ | the core's cells (ota.py, cmfb.py, int1_sc.py), the wired int1 (int1.py), the build script (core.py), the kit primitives (kit.py), the finger merge of the extraction (merge.py, extract.toml) |
 | benches/ | ngspice decks of the benches and the Icarus replay bench |
 | rtl/ | cancel.sv, the cancellation logic |
 | sevdel/ | measurements, tables and the dc command bench (Python) |

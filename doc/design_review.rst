@@ -402,3 +402,8 @@ it. All three are listed in signoff/pending until then.
      - medium
      - int1 drawn, wired and simulated extracted; the whole part keeps the leaves (design note 44).
      - int1 in signoff/core.toml; pending int1-whole-part.
+   * - D13
+     - Two README figures held only under their bench's conditions: swing gain with CMC fixed, wake at one EN phase.
+     - low
+     - The rows name their conditions, and the wake figure is called no bound.
+     - README results table.

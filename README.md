@@ -62,14 +62,14 @@ the temperatures and the mismatch samples that the row names.
 | Flash static error, rms, 3 samples | <= 15 mV | 13.88 mV | tt sample 2 | schematic | CI16 |
 | String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic | CI16 |
 | Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI16 |
-| Wake-up from EN | <= 1 us | 0.655 us | ss | extracted core | CI16 |
-| Wake-up, stretch | <= 0.5 us | 0.655 us (missed, stretch) | ss | extracted core | CI16 |
-| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.964 us | ss sample 1 | extracted core | CI16 |
+| Wake-up from EN | <= 1 us | 0.655 us (EN 5 ns after a rising CLK edge, no input); CM2 settles last and slowly, so other EN phases and sources lengthen it by more than a tenth, and the figure is not a bound | ss | extracted core | CI16 |
+| Wake-up, stretch | <= 0.5 us | 0.655 us (missed, stretch; conditions as above) | ss | extracted core | CI16 |
+| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.964 us (conditions as above) | ss sample 1 | extracted core | CI16 |
 | Output common modes from VCM during RST (printed) | | 473 mV | ss sample 2, I2 | extracted core | CI16 |
 | Supply power | <= 5 mW | 3.73 mW | tt | extracted core | CI16 |
 | Power-down current | <= 5 uA | 2.20 uA | ff | extracted core | CI16 |
 | Bias start-up after a supply ramp | <= 1 us | 0.0087 us | ss -40 C | schematic | CI16 |
-| OTA gain over a 0.25 V swing | >= 60 dB | 60.56 dB | ss 85 C | extracted core | CI16 |
+| OTA gain over a 0.25 V swing, project row, CMC held by a fixed source | >= 60 dB | 60.56 dB with CMC held fixed; with the CMFB holding the common mode it fails at ss 85 C | ss 85 C | extracted core | CI16 |
 | Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic | CI16 |
 | Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic | CI16 |
 | Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic | CI16 |
@@ -86,6 +86,10 @@ The runs are listed below.
 | dc-mismatch tt, ff | make dc-mismatch CORNER=tt and ff on this circuit, 21 December 2026, 17:48 to 18:59 UTC (build/signoff/dc-mismatch-tt, dc-mismatch-ff): stage2_errors 0 in all four samples, worst wrong flash decision 13.9 mV (Sevdel block benches at crossed corners, section 6) |
 | prof-ss, mm-wake | signoff sim signoff/sevdel.toml dc at ss alone (33.8 minutes) and signoff sim signoff/mismatch.toml wake at ss with two samples, on this circuit, 21 December 2026 (doc/timing.rst, section 13) |
 | servo attempt 3 | signoff sim wake at ss (nominal, two samples, four-sigma replica offset), tt and ff with the third servo, not kept (Sevdel design notes, section 41; build/signoff/hA-wake-*) |
+
+The swing-gain row holds CMC of the OTA from a fixed source, so the model
+must take its gain over the output swing from a run with the common-mode
+loop closed.
 
 What is not met or not built is listed in signoff/pending with its reason,
 so the last line of a run is SIGNOFF OPEN, which is not a sign-off.

@@ -859,3 +859,12 @@ build/signoff/w-wake-offset-base, w-wake-offset-int1, w-wake-ss-int1,
 w-wake-mm-base, w-wake-mm-ordered2 and w-wake-mm-ss2, 22 December 2026).
 The whole part keeps the leaves until the wake precharge (wake-precharge)
 brings CM2 in faster, and signoff/pending lists the gap (int1-whole-part).
+
+The first fresh-clone run of the wired cell (CI17) failed on the planted
+layout fault cf1_unit_swapped. The patched array has one P-side Cf1 unit
+fewer on the right, so the OUTP track of int1_sc ends short of the CMFB's
+OUTP drop, and layout/int1.py refused to draw a drop that missed its track.
+The build then failed, which is no catch. The router now lengthens a track
+on its own layer where it ends short of a drop. The clean int1 is unchanged
+shape for shape, and the planted fault builds and fails the LVS of both
+int1_sc and int1.

@@ -98,6 +98,16 @@ def middle(box):
     return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
 
 
+def reach(top, track, x):
+    """Track y centre; the track is lengthened on its own layer where it ends short of x."""
+    layer, (x0, y0, x1, y1) = track
+    if x - 0.4 < x0:
+        kit.rect(top, layer, x - 0.4, y0, x0 + 0.1, y1)
+    if x + 0.4 > x1:
+        kit.rect(top, layer, x1 - 0.1, y0, x + 0.4, y1)
+    return (y0 + y1) / 2
+
+
 def drop(top, x, y_from, y_to, width=RISER_WIDTH):
     kit.rect(top, "met4", x - width / 2, min(y_from, y_to), x + width / 2, max(y_from, y_to))
 
@@ -139,10 +149,7 @@ def draw(cells):
             side = SUMMING_JOG[sc_net]
             x = (ota_box[2] if side > 0 else ota_box[0]) + side * SUMMING_CLEARANCE
             kit.rect(top, "met4", x_trunk, y_ota - RISER_WIDTH / 2, x, y_ota + RISER_WIDTH / 2)
-        _, (tx0, ty0, tx1, ty1) = sc.ports[sc_net]
-        if not tx0 + 0.3 < x < tx1 - 0.3:
-            raise RuntimeError(f"the {sc_net} drop misses its track")
-        y_sc = (ty0 + ty1) / 2
+        y_sc = reach(top, sc.ports[sc_net], x)
         drop(top, x, y_sc, y_ota + RISER_WIDTH / 2)
         kit.via_stack(top, "met3", "met4", x, y_sc)
 
@@ -169,11 +176,9 @@ def draw(cells):
     for net in ("OUTP", "OUTN"):
         _, (x0, y0, x1, _) = cmfb.ports[net]
         x = (x0 + x1) / 2
-        _, (tx0, ty0, tx1, ty1) = sc.ports[net]
-        if not tx0 + 0.3 < x < tx1 - 0.3:
-            raise RuntimeError(f"the CMFB {net} is not over its track")
-        drop(top, x, (ty0 + ty1) / 2, y0 + 0.5)
-        kit.via_stack(top, "met3", "met4", x, (ty0 + ty1) / 2)
+        y_sc = reach(top, sc.ports[net], x)
+        drop(top, x, y_sc, y0 + 0.5)
+        kit.via_stack(top, "met3", "met4", x, y_sc)
 
     # CMC from the OTA trunk to the middle of the CMFB. The track runs on
     # past the OUTN drop so that each output crosses it once.
@@ -197,11 +202,9 @@ def draw(cells):
     start = {"VBC": x_ota}
 
     # VCM from the int1_sc track into the channel
-    _, (tx0, ty0, tx1, ty1) = sc.ports["VCM"]
-    if not tx0 + 0.3 < VCM_DROP_X < tx1 - 0.3:
-        raise RuntimeError("the VCM drop misses its track")
-    drop(top, VCM_DROP_X, (ty0 + ty1) / 2, level["VCM"])
-    kit.via_stack(top, "met3", "met4", VCM_DROP_X, (ty0 + ty1) / 2)
+    y_sc = reach(top, sc.ports["VCM"], VCM_DROP_X)
+    drop(top, VCM_DROP_X, y_sc, level["VCM"])
+    kit.via_stack(top, "met3", "met4", VCM_DROP_X, y_sc)
     kit.via_stack(top, "met3", "met4", VCM_DROP_X, level["VCM"])
     start["VCM"] = VCM_DROP_X
 

@@ -39,3 +39,17 @@ def test_label_on_no_shape_fails():
     cell.add(gdstk.Label("B", (30.0, 30.0), layer=kit.LABEL["met3"][0], texttype=kit.LABEL["met3"][1]))
     with pytest.raises(RuntimeError, match="no shape under the label B"):
         int1.Placed(cell)
+
+
+def test_track_is_lengthened_only_where_it_ends_short():
+    track = ("met3", (0.0, 1.0, 10.0, 1.6))
+    inside = gdstk.Cell("inside")
+    assert int1.reach(inside, track, 5.0) == pytest.approx(1.3)
+    assert not inside.polygons
+    for x, edge in ((12.0, 12.4), (-3.0, -3.4)):
+        cell = gdstk.Cell("short")
+        int1.reach(cell, track, x)
+        (x0, y0), (x1, y1) = cell.polygons[0].bounding_box()
+        assert (y0, y1) == pytest.approx((1.0, 1.6))
+        assert edge in (pytest.approx(x0), pytest.approx(x1))
+        assert x0 < (0.0 if x < 0 else 10.0) < x1

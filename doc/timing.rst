@@ -1027,3 +1027,57 @@ Three fresh-clone runs of the same work on this machine have now taken
 77, 117 and 100 minutes, 559 to 892 CPU-minutes, against a target of 60
 minutes and 300 CPU-minutes. The run time stays open (signoff/pending,
 ci-time).
+
+15 The wired core
+=================
+
+signoff/core.toml now also checks the wired first integrator, int1, and
+its settle bench simulates int1's extracted netlist in place of the three
+leaves. int1 has the leaves' 99 merged transistors and 37 MIM capacitors
+and 28 more wiring capacitors. Run side by side at tt, its three settle
+runs took 274, 269 and 230 s against 271, 254 and 227 s on the leaves
+(build/signoff/w-settle-int1-tt and w-settle-base-tt, 22 December 2026).
+The whole part's benches are unchanged.
+
+The fresh-clone .ci/run of commit f4ce131 (CI17; 22 December 2026,
+21:10:02 to 22:33:10 UTC, empty HOME, CI=true, nothing else running) took
+83.1 minutes and 602 CPU-minutes (35944 s user and 184 s system time) and
+exited 2, on the planted layout fault alone (Sevdel design notes, section
+44). The fresh-clone .ci/run of commit 1442d06 (CI18; 22:41:32 UTC to
+00:15:35 UTC on 23 December, the same conditions) took 94.0 minutes and
+694 CPU-minutes (41393 s user and 227 s system time) and exited 0:
+signoff/sevdel.toml ended SIGNOFF OPEN, and signoff/mismatch.toml and
+signoff/core.toml SIGNOFF PASS. Its core DRC took 573 s under the load of
+the whole part's runs, and its niced settle runs had all ended by 00:07.
+The table lists the whole-modulator runs of both, from the first to the
+last file that each wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CI17
+     - CI18
+   * - dc at ff
+     - 69.9 min
+     - 79.9 min
+   * - dc at tt
+     - 71.3 min
+     - 82.6 min
+   * - sine at tt
+     - 73.3 min
+     - 83.0 min
+   * - dc at ss
+     - 78.1 min
+     - 89.8 min
+   * - dc at ss, sample 1 (signoff/mismatch.toml)
+     - 82.6 min
+     - 91.6 min
+   * - dc at ss, sample 2 (signoff/mismatch.toml)
+     - 80.5 min
+     - 93.4 min
+
+The same work took 83 and 94 minutes within two hours on this machine.
+Five fresh-clone runs of it have now taken 77 to 118 minutes and 559 to
+892 CPU-minutes, against a target of 60 minutes and 300 CPU-minutes. The
+run time stays open (signoff/pending, ci-time).

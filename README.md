@@ -44,40 +44,42 @@ the temperatures and the mismatch samples that the row names.
 | Row | Limit | Result | Worst at | Source | Run |
 | --- | --- | --- | --- | --- | --- |
 | SNDR at -6 dBFS, 4096 cycles | >= 56 dB | not built | | model | |
-| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.036% | ss | extracted core | CI16 |
-| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 51.74 dB | tt | extracted core | CI16 |
-| First-integrator settling to 0.5% of the settled value | <= 25 ns | 22.139 ns (whole part) | ss 85 C | extracted core | CI16 |
-| OTA DC gain, at OTA1's 15 uA | >= 60 dB | 64.08 dB | ss 85 C | extracted | CI16 |
-| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 73.13 deg | tt -40 C | extracted | CI16 |
-| OTA common-mode loop phase margin | >= 45 deg | 82.50 deg | ff -40 C | extracted | CI16 |
-| Core DRC (KLayout and Magic), LVS | 0, match | 0, match | ota, cmfb, int1_sc | extracted | CI16 |
-| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 4.2 mV) | ss | extracted core | CI16 |
-| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 18.2 mV, 8.8 mV rms) | ss sample 1 | extracted core | CI16 |
-| 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic | CI16 |
-| Stage-2 coefficient c | <= 0.5% | 0.67% (out of reach, three attempts) | ss -40 C | extracted core | CI16 |
-| I2 common mode against the taps' mid-point | <= 5 mV | 4.96 mV | ff | extracted core | CI16 |
-| Strobe after the P2D fall | >= 0.2 ns | 0.609 ns | ff 27 C | extracted core | CI16 |
-| Shortest P1 or P2 pulse | >= 20 ns | 26.95 ns | ss | extracted core | CI16 |
-| Latch offset sigma, 30 samples | <= 15 mV | 9.28 mV (8.76 ss, 9.39 ff) | tt | schematic | CI16 |
-| Flash static error, rms, 3 samples | <= 15 mV | 13.88 mV | tt sample 2 | schematic | CI16 |
-| String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic | CI16 |
-| Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI16 |
-| Wake-up from EN | <= 1 us | 0.655 us (EN 5 ns after a rising CLK edge, no input); CM2 settles last and slowly, so other EN phases and sources lengthen it by more than a tenth, and the figure is not a bound | ss | extracted core | CI16 |
-| Wake-up, stretch | <= 0.5 us | 0.655 us (missed, stretch; conditions as above) | ss | extracted core | CI16 |
-| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.964 us (conditions as above) | ss sample 1 | extracted core | CI16 |
-| Output common modes from VCM during RST (printed) | | 473 mV | ss sample 2, I2 | extracted core | CI16 |
-| Supply power | <= 5 mW | 3.73 mW | tt | extracted core | CI16 |
-| Power-down current | <= 5 uA | 2.20 uA | ff | extracted core | CI16 |
-| Bias start-up after a supply ramp | <= 1 us | 0.0087 us | ss -40 C | schematic | CI16 |
-| OTA gain over a 0.25 V swing, project row, CMC held by a fixed source | >= 60 dB | 60.56 dB with CMC held fixed; with the CMFB holding the common mode it fails at ss 85 C | ss 85 C | extracted core | CI16 |
-| Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic | CI16 |
-| Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic | CI16 |
-| Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic | CI16 |
+| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.036% | ss | extracted core | CI18 |
+| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 51.74 dB | tt | extracted core | CI18 |
+| First-integrator settling to 0.5% of the settled value | <= 25 ns | 22.139 ns (whole part, leaves); 22.305 ns (int1 alone) | ss 85 C | extracted core | CI18 |
+| OTA DC gain, at OTA1's 15 uA | >= 60 dB | 64.08 dB | ss 85 C | extracted | CI18 |
+| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 73.13 deg | tt -40 C | extracted | CI18 |
+| OTA common-mode loop phase margin | >= 45 deg | 82.50 deg | ff -40 C | extracted | CI18 |
+| Core DRC (KLayout and Magic), LVS | 0, match | 0, match | int1, ota, cmfb, int1_sc | extracted | CI18 |
+| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 4.2 mV) | ss | extracted core | CI18 |
+| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 18.2 mV, 8.8 mV rms) | ss sample 1 | extracted core | CI18 |
+| 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic | CI18 |
+| Stage-2 coefficient c | <= 0.5% | 0.67% (out of reach, three attempts) | ss -40 C | extracted core | CI18 |
+| I2 common mode against the taps' mid-point | <= 5 mV | 4.96 mV | ff | extracted core | CI18 |
+| Strobe after the P2D fall | >= 0.2 ns | 0.609 ns | ff 27 C | extracted core | CI18 |
+| Shortest P1 or P2 pulse | >= 20 ns | 26.95 ns | ss | extracted core | CI18 |
+| Latch offset sigma, 30 samples | <= 15 mV | 9.28 mV (8.76 ss, 9.39 ff) | tt | schematic | CI18 |
+| Flash static error, rms, 3 samples | <= 15 mV | 13.88 mV | tt sample 2 | schematic | CI18 |
+| String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic | CI18 |
+| Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI18 |
+| Wake-up from EN | <= 1 us | 0.655 us (EN 5 ns after a rising CLK edge, no input); CM2 settles last and slowly, so other EN phases and sources lengthen it by more than a tenth, and the figure is not a bound | ss | extracted core | CI18 |
+| Wake-up, stretch | <= 0.5 us | 0.655 us (missed, stretch; conditions as above) | ss | extracted core | CI18 |
+| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.964 us (conditions as above) | ss sample 1 | extracted core | CI18 |
+| Output common modes from VCM during RST (printed) | | 473 mV | ss sample 2, I2 | extracted core | CI18 |
+| Supply power | <= 5 mW | 3.73 mW | tt | extracted core | CI18 |
+| Power-down current | <= 5 uA | 2.20 uA | ff | extracted core | CI18 |
+| Bias start-up after a supply ramp | <= 1 us | 0.0087 us | ss -40 C | schematic | CI18 |
+| OTA gain over a 0.25 V swing, project row, CMC held by a fixed source | >= 60 dB | 60.56 dB with CMC held fixed; with the CMFB holding the common mode it fails at ss 85 C | ss 85 C | extracted core | CI18 |
+| Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic | CI18 |
+| Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic | CI18 |
+| Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic | CI18 |
 
 The runs are listed below.
 
 | Run | What it is |
 | --- | --- |
+| CI18 | fresh-clone .ci/run of commit 1442d06, 22 December 2026, 22:42 UTC to 00:16 UTC on 23 December, 94.0 minutes and 694 CPU-minutes on the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS, unattended; every figure of the whole part equals CI16's, and signoff/core.toml judges the wired int1 (doc/timing.rst, section 15) |
+| CI17 | fresh-clone .ci/run of commit f4ce131, 22 December 2026, 21:10 to 22:33 UTC, 83.1 minutes and 602 CPU-minutes, exit 2: signoff/core.toml failed on its planted layout fault alone, whose build layout/int1.py then refused (Sevdel design notes, section 44); every figure equals CI18's |
 | CI16 | fresh-clone .ci/run of commit a32b2e8, 22 December 2026, 04:17 to 05:57 UTC, 99.5 minutes and 749 CPU-minutes on the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS, unattended; every figure equals CI15's (doc/timing.rst, section 14) |
 | CI15 | fresh-clone .ci/run of commit 817d7dd, 21 December 2026, 23:17 UTC to 01:15 UTC on 22 December, 117.5 minutes and 892 CPU-minutes on a slow evening of the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS; the core's last niced settle runs were reniced by hand 55 s before the last of them ended, near the 100-minute limit they then had (doc/timing.rst, section 13) |
 | CI14 | fresh-clone .ci/run of commit bbbb728, the same circuit, 21 December 2026, 21:53 to 23:10 UTC, 76.8 minutes and 559 CPU-minutes, exit 2: signoff/sevdel.toml failed on the flow bench alone, which make -j3 had broken (Sevdel design notes, section 42); every figure equals CI15's |

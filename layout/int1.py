@@ -112,6 +112,13 @@ def drop(top, x, y_from, y_to, width=RISER_WIDTH):
     kit.rect(top, "met4", x - width / 2, min(y_from, y_to), x + width / 2, max(y_from, y_to))
 
 
+def hop(top, x, y_from, y_to):
+    """met4 drop between two met3 shapes, with a via at each end."""
+    drop(top, x, y_from, y_to)
+    kit.via_stack(top, "met3", "met4", x, y_from)
+    kit.via_stack(top, "met3", "met4", x, y_to)
+
+
 # ---------------------------------------------------------------- drawing
 def draw(cells):
     top = gdstk.Cell("int1")
@@ -136,8 +143,8 @@ def draw(cells):
 
     def trunk_foot(placed, name):
         """x and a via y near the bottom of an OTA trunk."""
-        _, (x0, y0, x1, _) = placed.ports[name]
-        return (x0 + x1) / 2, y0 + 0.3
+        _, box = placed.ports[name]
+        return middle(box)[0], box[1] + 0.3
 
     # Summing nodes and outputs, down from the OTA trunks
     ota_box = ota.bounds()
@@ -155,10 +162,9 @@ def draw(cells):
 
     # Supplies of the OTA, both sides, down to the int1_sc rails
     for net in ("VSS", "VDDA"):
-        _, (x0, y0, x1, _) = ota.ports[net]
-        x = (x0 + x1) / 2
-        _, rail = sc.ports[net]
-        y_rail = (rail[1] + rail[3]) / 2
+        _, trunk = ota.ports[net]
+        x, y0 = middle(trunk)[0], trunk[1]
+        y_rail = middle(sc.ports[net][1])[1]
         for side in (x, -x):
             drop(top, side, y_rail, y0 + 1.0, POWER_WIDTH)
             kit.via_stack(top, "met3", "met4", side, y0 + 0.6, columns=2, rows=2)
@@ -167,52 +173,40 @@ def draw(cells):
     # Bias and power-down of the OTA, to the left edge
     for net in ("IB", "PD"):
         x, y = trunk_foot(ota, net)
-        drop(top, x, level[net], y)
-        kit.via_stack(top, "met3", "met4", x, y)
-        kit.via_stack(top, "met3", "met4", x, level[net])
+        hop(top, x, y, level[net])
         track(net, left, x + 0.25)
 
     # CMFB outputs onto the int1_sc output tracks
     for net in ("OUTP", "OUTN"):
-        _, (x0, y0, x1, _) = cmfb.ports[net]
-        x = (x0 + x1) / 2
+        _, box = cmfb.ports[net]
+        x = middle(box)[0]
         y_sc = reach(top, sc.ports[net], x)
-        drop(top, x, y_sc, y0 + 0.5)
+        drop(top, x, y_sc, box[1] + 0.5)
         kit.via_stack(top, "met3", "met4", x, y_sc)
 
     # CMC from the OTA trunk to the middle of the CMFB. The track runs on
     # past the OUTN drop so that each output crosses it once.
     x_ota, y_ota = trunk_foot(ota, "CMC")
-    drop(top, x_ota, level["CMC"], y_ota)
-    kit.via_stack(top, "met3", "met4", x_ota, y_ota)
-    kit.via_stack(top, "met3", "met4", x_ota, level["CMC"])
-    _, (x0, y0, x1, y1) = cmfb.ports["CMC"]
-    x_cm, y_cm = (x0 + x1) / 2, (y0 + y1) / 2
-    drop(top, x_cm, level["CMC"], y_cm)
-    kit.via_stack(top, "met3", "met4", x_cm, y_cm)
-    kit.via_stack(top, "met3", "met4", x_cm, level["CMC"])
+    hop(top, x_ota, y_ota, level["CMC"])
+    x_cm, y_cm = middle(cmfb.ports["CMC"][1])
+    hop(top, x_cm, y_cm, level["CMC"])
     outn_x = middle(cmfb.ports["OUTN"][1])[0]
     track("CMC", x_ota - 0.25, outn_x + 1.0)
 
     # VBC from the OTA trunk into the channel
     x_ota, y_ota = trunk_foot(ota, "VBC")
-    drop(top, x_ota, level["VBC"], y_ota)
-    kit.via_stack(top, "met3", "met4", x_ota, y_ota)
-    kit.via_stack(top, "met3", "met4", x_ota, level["VBC"])
+    hop(top, x_ota, y_ota, level["VBC"])
     start = {"VBC": x_ota}
 
     # VCM from the int1_sc track into the channel
-    y_sc = reach(top, sc.ports["VCM"], VCM_DROP_X)
-    drop(top, VCM_DROP_X, y_sc, level["VCM"])
-    kit.via_stack(top, "met3", "met4", VCM_DROP_X, y_sc)
-    kit.via_stack(top, "met3", "met4", VCM_DROP_X, level["VCM"])
+    hop(top, VCM_DROP_X, reach(top, sc.ports["VCM"], VCM_DROP_X), level["VCM"])
     start["VCM"] = VCM_DROP_X
 
     # CMFB buses out at its right edge, each to a riser of its own
     x = cmfb.bounds()[2] + 1.0
     for net in RISERS:
         layer, (x0, y0, x1, y1) = cmfb.ports[net]
-        y = (y0 + y1) / 2
+        y = middle((x0, y0, x1, y1))[1]
         kit.rect(top, layer, x0, y0, x + 0.2, y1)
         kit.via_stack(top, layer, "met4", x, y)
         if net in TO_CHANNEL:
@@ -220,8 +214,7 @@ def draw(cells):
             kit.via_stack(top, "met3", "met4", x, level[net])
             track(net, start.get(net, right), x)
         else:
-            _, line = sc.ports[net]
-            y_line = (line[1] + line[3]) / 2
+            y_line = middle(sc.ports[net][1])[1]
             drop(top, x, y_line, y)
             kit.via_stack(top, "met2", "met4", x, y_line)
         x += RISER_PITCH

@@ -5,7 +5,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 CONFIG  := signoff/sevdel.toml
 
-.PHONY: deps tables bench dc dc-mismatch wake wake-offset settle settle2 dac3 ota latch start sndr layout rtl test signoff check clean
+.PHONY: deps tables bench dc dc-mismatch wake wake-mismatch wake-offset settle settle2 dac3 ota latch start sndr layout rtl test signoff check clean
 
 # ---------------------------------------------------------------- set-up
 deps:
@@ -31,6 +31,12 @@ dc wake settle settle2 dac3 ota latch start: deps
 # runs them at ss in CI; tt and ff are run here, outside CI (doc/corners.rst).
 dc-mismatch: deps layout
 	signoff sim $(CONFIG) dc --corner $(CORNER) --samples 2 --out build/signoff/dc-mismatch-$(CORNER)
+
+# The wake at ss on eight fixed-seed mismatch samples, row wake_mismatch
+# of signoff/mismatch.toml taken further than its two samples in CI: a
+# design run, about 15 minutes on eight cores.
+wake-mismatch: deps layout
+	signoff sim signoff/mismatch.toml wake --corner ss --samples 8 --out build/signoff/wake-mismatch
 
 # The wake at ss with the stage-2 replica offset moved by four sigma
 # (20.9 mV sigma, 30 fixed seeds) either way: a design run, outside CI.

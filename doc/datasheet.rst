@@ -197,8 +197,7 @@ Magic rules and matches each against its schematic. Its settle bench
 simulates int1 from Magic's extraction with the fingers of each transistor
 merged into one multiplied instance (layout/merge.py), routing included.
 The whole-part benches of signoff/sevdel.toml and signoff/mismatch.toml
-simulate the three extracted leaves joined by ideal wires, which
-signoff/pending lists (int1-whole-part). In CI18 the wiring of int1 adds
+simulate the same extracted int1. In CI18 the wiring of int1 adds
 119 fF to the 2693 fF of wiring capacitance that the leaves' extractions
 hold, and the settle bench gives 22.305 ns on int1 at ss and 85 C against
 22.139 ns in the whole part on the leaves. The plot below (int1, 175.5 x

@@ -868,3 +868,28 @@ The build then failed, which is no catch. The router now lengthens a track
 on its own layer where it ends short of a drop. The clean int1 is unchanged
 shape for shape, and the planted fault builds and fails the LVS of both
 int1_sc and int1.
+
+45 Wake under mismatch on the wired int1
+========================================
+
+With the whole-part benches on the wired int1 (section 44), the wake at
+ss failed under mismatch. make wake-mismatch (eight fixed-seed samples,
+build/signoff/x-wake-mm8-int1, 23 December 2026) gave 0.941, 1.688,
+1.192, 0.732, 0.718, 0.789, 0.743 and 0.857 us, two samples over 1 us,
+with CM2 last in each of them.
+
+Probes of the servo in scratch copies of the runs of samples 2 and 3
+(build/scratch/w) show three causes.
+
+- The hold switch does not hold at ss. HOLD ties Y to X through a
+  minimum-width standard-Vt NMOS and PMOS. At ss and -40 C, with both
+  nodes near 0.55 V, the NMOS barely conducts and the PMOS is off, so Y
+  sat 0.11 to 0.13 V below X through HOLD and VCMR 27 mV below VCM
+  before the servo was released.
+- The precharge of I2 does not hold. The RST output switches of int2_sc
+  (a 1 um lvt NMOS, off at VCM at ss, and a 2 um lvt PMOS) left I2 115
+  mV above VCM when RST fell in sample 2, so the CMFB walked CM2 in with
+  a time constant near 0.25 us after RST.
+- The servo is slow. With CH at 3.2 pF its loop removes an error with a
+  time constant near 0.5 us at ss, and HOLD falls six P1 edges after RST,
+  0.74 us after EN.

@@ -400,8 +400,8 @@ it. All three are listed in signoff/pending until then.
    * - D12
      - The core was three unwired leaves, so no LVS or simulation held its routing.
      - medium
-     - int1 drawn, wired and simulated extracted; the whole part keeps the leaves (design note 44).
-     - int1 in signoff/core.toml; pending int1-whole-part.
+     - int1 drawn, wired and simulated extracted, in the core and in the whole part (design notes 44 and 45).
+     - int1 in signoff/core.toml and signoff/blocks.toml.
    * - D13
      - Two README figures held only under their bench's conditions: swing gain with CMC fixed, wake at one EN phase.
      - low

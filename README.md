@@ -34,9 +34,9 @@ one order and needs no calibration.
 The figures below come from the runs named in the Run column, which the
 table after it lists. The circuit of this revision runs its logic on the
 project's own gates (Sevdel design notes, section 39). Every whole-part
-bench simulates the three extracted leaves of the core (ota, cmfb and
-int1_sc, fingers merged) joined by ideal wires, with the other blocks on
-their schematics; the rows marked extracted are judged in
+bench simulates the first integrator as the wired cell int1 and the OTA and
+CMFB of the second, all extracted with their fingers merged, with the other
+blocks on their schematics; the rows marked extracted are judged in
 signoff/core.toml on the wired core int1 (settling) or the OTA alone. Each figure is the
 worst over the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C),
 the temperatures and the mismatch samples that the row names.
@@ -62,10 +62,10 @@ the temperatures and the mismatch samples that the row names.
 | Flash static error, rms, 3 samples | <= 15 mV | 13.88 mV | tt sample 2 | schematic | CI18 |
 | String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic | CI18 |
 | Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI18 |
-| Wake-up from EN | <= 1 us | 0.655 us (EN 5 ns after a rising CLK edge, no input); CM2 settles last and slowly, so other EN phases and sources lengthen it by more than a tenth, and the figure is not a bound | ss | extracted core | CI18 |
-| Wake-up, stretch | <= 0.5 us | 0.655 us (missed, stretch; conditions as above) | ss | extracted core | CI18 |
-| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.964 us (conditions as above) | ss sample 1 | extracted core | CI18 |
-| Output common modes from VCM during RST (printed) | | 473 mV | ss sample 2, I2 | extracted core | CI18 |
+| Wake-up from EN | <= 1 us | 0.661 us (EN 5 ns after a rising CLK edge, no input); CM2 settles last and slowly, so other EN phases and sources lengthen it by more than a tenth, and the figure is not a bound | ss | extracted core | wake-nominal |
+| Wake-up, stretch | <= 0.5 us | 0.661 us (missed, stretch; conditions as above) | ss | extracted core | wake-nominal |
+| Wake-up under mismatch, 2 samples at ss | <= 1 us | fails on the wired int1: 1.688 us on sample 2; 2 of 8 samples over 1 us (conditions as above) | ss sample 2 | extracted core | wake-mismatch |
+| Output common modes from VCM during RST (printed) | | 476 mV | ss sample 7, I2 | extracted core | wake-mismatch |
 | Supply power | <= 5 mW | 3.73 mW | tt | extracted core | CI18 |
 | Power-down current | <= 5 uA | 2.20 uA | ff | extracted core | CI18 |
 | Bias start-up after a supply ramp | <= 1 us | 0.0087 us | ss -40 C | schematic | CI18 |
@@ -84,6 +84,8 @@ The runs are listed below.
 | CI15 | fresh-clone .ci/run of commit 817d7dd, 21 December 2026, 23:17 UTC to 01:15 UTC on 22 December, 117.5 minutes and 892 CPU-minutes on a slow evening of the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS; the core's last niced settle runs were reniced by hand 55 s before the last of them ended, near the 100-minute limit they then had (doc/timing.rst, section 13) |
 | CI14 | fresh-clone .ci/run of commit bbbb728, the same circuit, 21 December 2026, 21:53 to 23:10 UTC, 76.8 minutes and 559 CPU-minutes, exit 2: signoff/sevdel.toml failed on the flow bench alone, which make -j3 had broken (Sevdel design notes, section 42); every figure equals CI15's |
 | CI11 | fresh-clone .ci/run of commit 619bb2a, the same circuit, 21 December 2026, 12:12 to 13:57 UTC, 105 minutes on an earlier 8-core Intel machine, exit 2 on two faults since fixed; every figure equals CI15's (doc/timing.rst, section 11) |
+| wake-nominal | signoff sim signoff/sevdel.toml wake at tt, ss and ff on the wired int1, 23 December 2026 (build/signoff/x-wake-nom-int1): 0.325, 0.661 and 0.242 us |
+| wake-mismatch | make wake-mismatch (signoff sim signoff/mismatch.toml wake at ss, eight samples) on the wired int1, 23 December 2026 (build/signoff/x-wake-mm8-int1): 0.941, 1.688, 1.192, 0.732, 0.718, 0.789, 0.743 and 0.857 us |
 | wake tt, wake-offset | signoff sim signoff/sevdel.toml wake at tt with two samples, and at ss with the replica offset at four sigma either way, on this circuit (build/signoff/n3-wake-tt-mm, n3-wake-offset) |
 | dc-mismatch tt, ff | make dc-mismatch CORNER=tt and ff on this circuit, 21 December 2026, 17:48 to 18:59 UTC (build/signoff/dc-mismatch-tt, dc-mismatch-ff): stage2_errors 0 in all four samples, worst wrong flash decision 13.9 mV (Sevdel block benches at crossed corners, section 6) |
 | prof-ss, mm-wake | signoff sim signoff/sevdel.toml dc at ss alone (33.8 minutes) and signoff sim signoff/mismatch.toml wake at ss with two samples, on this circuit, 21 December 2026 (doc/timing.rst, section 13) |
@@ -119,9 +121,7 @@ int1 and its leaves ota, cmfb and int1_sc, with the kit's DRC decks and
 LVS, and runs the settle bench on the extracted int1 and the ota bench on
 the extracted OTA. The blocks and benches of the first two are in
 signoff/blocks.toml, which both include. Their benches simulate the
-extracted leaves joined by ideal wires, so both integrators run on the
-drawn OTA and CMFB and the first on the drawn capacitor array; on the wired
-int1 the wake under mismatch failed (signoff/pending, int1-whole-part). The extracted netlists are Magic's,
+extracted int1 and the extracted OTA and CMFB of the second integrator. The extracted netlists are Magic's,
 written by `signoff extract` (through layout/extract.toml) with the
 parallel fingers of each transistor merged by layout/merge.py, and signoff
 matches them against the schematic again before it simulates them.
@@ -155,6 +155,7 @@ Other targets are listed below.
 | make wake CORNER=ff | wake bench: enable to settled bias, converting power, power-down current |
 | make dc, settle, settle2, dac3, ota, latch, start | one bench at CORNER |
 | make dc-mismatch CORNER=tt | the dc bench with two fixed-seed mismatch samples; CI runs them at ss (row stage2_mismatch of signoff/mismatch.toml), tt and ff run here (doc/corners.rst) |
+| make wake-mismatch | the wake at ss on eight fixed-seed mismatch samples, a design run outside CI |
 | make wake-offset | the wake at ss with the stage-2 replica offset moved by four sigma either way, a design run outside CI |
 | make test | pytest of the measurement code and the logic replay |
 | make check | the tables and the tests beside the layout and `signoff run` on signoff/sevdel.toml, with signoff/mismatch.toml beside it and signoff/core.toml niced beside it; their logs are printed in that order |

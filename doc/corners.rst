@@ -756,14 +756,13 @@ guard of 36 mV.
 =====================
 
 Row wake_mismatch holds wake.t_us at 1 us in two fixed-seed mismatch
-samples at ss in CI. The same two samples at tt and ff were run once
-outside CI, with the nominal run beside them, on the circuit whose logic
-runs on the project's own gates (signoff sim signoff/sevdel.toml wake
---corner tt --samples 2, build/signoff/n3-wake-tt-mm, and --corner ff,
-build/signoff/n2-wake-ff, 21 December 2026); the ss figures are those of
-CI11, which the same run at ss outside CI (build/signoff/n2-wake-ss)
-repeats. The new devices draw new samples, so these are other parts than
-those of the circuit before (Sevdel design notes, section 39). The table
+samples at ss in CI. make wake-mismatch takes the same row to eight
+samples at ss, and the first two samples at tt and ff were run once
+outside CI with the nominal run beside them, all on the wired int1 with
+the servo and precharge of design note 45 (signoff sim
+signoff/mismatch.toml wake --corner ss --samples 8, build/signoff/
+y3-wake-mm8, and signoff sim signoff/sevdel.toml wake --corner tt,ff
+--samples 2, build/signoff/y3-wake-ttff-mm, 23 December 2026). The table
 lists them.
 
 .. list-table::
@@ -771,32 +770,28 @@ lists them.
 
    * - Corner
      - Nominal, us
-     - Sample 1, us
-     - Sample 2, us
-     - CM1 and VCMR at the end, sample 2, V
+     - Samples, us
+     - Slowest signal
    * - tt
-     - 0.323
-     - 0.879
-     - 0.664
-     - 0.923 and 0.893
+     - 0.299
+     - 0.803, 0.627
+     - CM2 in sample 1
    * - ss
-     - 0.655
-     - 0.964
-     - 0.732
-     - 0.929 and 0.887
+     - 0.627
+     - 0.976, 0.741, 0.904, 0.739, 0.620, 0.768, 0.741, 0.691
+     - CM2 in samples 1 and 3, CM1 in the others
    * - ff
-     - 0.242
-     - 0.776
-     - 0.527
-     - 0.919 and 0.894
+     - 0.238
+     - 0.713, 0.545
+     - CM2 in sample 1
 
-Every sample wakes within 1 us. In sample 2 the first integrator's own
-common mode ends 19 to 29 mV above VCM, the offset of its replica and
-VBC buffer, which no servo removes, and in sample 1 the servo moves VCMR
-by 11 to 13 mV. The precharge still does not hold (design note 35): the
-outputs leave VCM by 0.34 to 0.47 V during RST, and the wake is walked in
-by the CMFB (wake-precharge). With the replica offset moved by four sigma
-either way at ss (make wake-offset), the wake takes 0.988 and 0.984 us,
-with VCMR at the ends of the servo's range (servo-range-ss). The
-power-down current of these runs is at most 2.20 uA at ff, and the
-converting power at tt is 3.73 to 4.14 mW.
+Every sample wakes within 1 us, the slowest with 24 ns to spare. In
+samples 1 and 3 at ss the servo removes a replica offset of -14 and
+-34 mV after HOLD falls; in sample 3 it stops at the end of its range and
+CM2 ends 22 mV below VCM (servo-range-ss). In the other samples CM1 is the
+last signal: the first integrator's own CMFB walks it in from the
+precharge level, up to 0.25 V above VCM when RST falls (wake-precharge).
+With the replica offset moved by four sigma either way at ss (make
+wake-offset, build/signoff/y3-wake-offset), the wake takes 0.870 and
+0.864 us, with VCMR at the ends of the servo's range. The power-down
+current of these runs is at most 2.39 uA, in sample 2 at ff.

@@ -111,19 +111,23 @@ feedback capacitor holds VCM - VCMI and the CMFB starts from its operating
 charge. The OTA's top and cascode gate lines, pulled to VDDA in power-down,
 are brought down by 40 and 20 uA branches. They settle 0.16 to 0.2 us
 after EN, and the replica and the VBC buffer only after them, so during
-RST the integrator outputs rise 0.35 to 0.47 V above VCM against the RST
-switches, and the CMFB walks them in after RST falls (design note 35,
-open in signoff/pending).
+RST the outputs of int1 rise 0.28 to 0.49 V above VCM against the RST
+switches, and those of int2 up to 0.12 V (0.15 V in the ss mismatch
+samples). The output switches of int2_sc (16 um lvt PMOS) bring I2 back
+within 26 mV of VCM before RST falls at ss. Those of the drawn int1 leave
+I1 up to 0.25 V above VCM then, and the CMFB walks it in after RST falls
+(design notes 35 and 45, open in signoff/pending).
 
 The CMFB of stage 2 takes its reference VCMR from cmservo instead of VCM.
 The servo integrates the difference between the I2 common mode and
-TAP14, the mid-point of the flash taps, over the whole cycle, and moves
-VCMR until its mean is zero, so the flash thresholds do not move with the
-offset of the OTA's replica and VBC buffer. The CMFB's share ripple leaves
-the strobe a few mV below that mean (design note 28), and at ss the servo
-reaches only about +23 mV of VCMR (signoff/pending). It is held at its balance, with VCMR at VCM,
-from EN until six P1 edges after RST falls, when the CMFB has brought the
-I2 common mode in from its precharge level.
+TAP14, the mid-point of the flash taps, over the whole cycle on a 2.4 pF
+capacitor, and moves VCMR until its mean is zero, so the flash thresholds
+do not move with the offset of the OTA's replica and VBC buffer. The
+CMFB's share ripple leaves the strobe a few mV below that mean (design
+note 28), and at ss the servo reaches only about +23 mV of VCMR
+(signoff/pending). It is held at its balance, with VCMR at VCM, from EN
+until three P1 edges after RST falls, about 0.53 us after EN at ss, when
+the CMFB has brought the I2 common mode in from its precharge level.
 
 4 Characteristics
 =================

@@ -893,3 +893,62 @@ Probes of the servo in scratch copies of the runs of samples 2 and 3
 - The servo is slow. With CH at 3.2 pF its loop removes an error with a
   time constant near 0.5 us at ss, and HOLD falls six P1 edges after RST,
   0.74 us after EN.
+
+Three circuits were run on the eight samples of make wake-mismatch, each
+with the same two fixes of the hold and the precharge. The hold switch is
+now a 1 um lvt NMOS with a 1 um lvt PMOS, which holds Y within a few mV of
+X. The RST output switches of int2_sc are 8 um lvt NMOS and 16 um lvt
+PMOS, which leave I2 within 26 mV of VCM when RST falls (115 mV before,
+in sample 2). The outputs of int1, whose switches are drawn, still stand
+up to 253 mV above VCM then, and wake-precharge stays open. HOLD falls
+three P1 edges after RST, about 0.53 us after EN at ss, and the servo's
+hold register has three flip-flops instead of six. The table lists the
+loops and the wakes at ss (signoff sim signoff/mismatch.toml wake --corner
+ss --samples 8, 23 December 2026).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Loop
+     - Wakes of samples 1 to 8, us
+     - Run
+   * - 1
+     - CH 1.6 pF behind 84 kohm, 0.5 pF on Y, a proportional and
+       integral loop
+     - 0.739, 0.736, 1.252, 0.733, 0.621, 1.636, 0.745, 0.674
+     - build/signoff/y-wake-mm8
+   * - 2
+     - as 1, with 25 kohm in each source of stage 1, CH 1.0 pF behind
+       134 kohm and 0.3 pF on Y
+     - 0.752, 0.737, 0.811, 0.735, 0.671, 1.462, 0.753, 0.690
+     - build/signoff/y2-wake-mm8
+   * - 3
+     - CH 2.4 pF on Y, an integrating loop as before
+     - 0.976, 0.741, 0.904, 0.739, 0.620, 0.768, 0.741, 0.691
+     - build/signoff/y3-wake-mm8
+
+Attempt 3 is kept. Its slowest sample (1) carries a replica offset of
+-14 mV, and CM2 comes within 10 mV of its final value 0.976 us after EN,
+so the margin is 24 ns. With CH at 3.2 pF the same sample took 1.168 us,
+and with 1.6 pF sample 6 rang and took 1.312 us (scratch copies of the
+runs, build/scratch/w). The failures of attempts 1 and 2 were not in the
+loop's speed. In the slow samples the I2 outputs swing up to 0.2 V a side
+at ss, where the input pairs of stage 1 leave their linear range, and the
+common mode that stage 1 reports then moves with the I2 pattern. A loop
+with a proportional path passes that error to VCMR at once, so CM2
+wandered by 10 to 20 mV for microseconds. The integrating loop averages it.
+
+The nominal wake of attempt 3 is at most 0.627 us over tt, ss and ff at
+-40, 27 and 85 C (build/signoff/y3-wake-temps), and the first two
+mismatch samples at tt and ff wake in 0.803 and 0.627 us and in 0.713 and
+0.545 us (corners, section 7). The same servo with the old RST switches
+of int2_sc put four of the eight ss samples over 1 us, the worst at 1.660
+us (a scratch copy of the project, build/signoff/alt-mm8), so both fixes
+are needed. The larger switches add about 10 fF to each I2 output, and
+the error of c at ss and -40 C rises from 0.663% to 0.691% (settle2,
+build/signoff/alt-settle2-oldrst and y3-settle2), a row that is out of
+reach. A 1 um NMOS with a two-finger 16 um PMOS gave 0.684% and a worst
+wake of 0.989 us (build/signoff/alt2-settle2 and alt2-mm8). The crossed
+corners of the block benches (corners, sections 2 to 6) were not run
+again.

@@ -356,7 +356,8 @@ it. All three are listed in signoff/pending until then.
        the two samples to 1.12 and 1.33 us, because HOLD ends 0.74 us
        after EN, and was not kept (design note 41). The servo's range can
        be used within 1 us only once the precharge holds and HOLD can end
-       earlier. The outputs still leave VCM by 0.34 to 0.47 V during RST.
+       earlier. The outputs of int1 still leave VCM by 0.28 to 0.49 V
+       during RST (D14).
      - wake bench: rst_cm1_mv and rst_cm2_mv; rows wake, wake_fast,
        wake_mismatch and wake_mismatch_fast (two samples at ss); design
        run with replica_offset.
@@ -407,3 +408,8 @@ it. All three are listed in signoff/pending until then.
      - low
      - The rows name their conditions, and the wake figure is called no bound.
      - README results table.
+   * - D14
+     - On the wired int1 two of eight ss mismatch samples woke in 1.19 and 1.69 us.
+     - high
+     - Hold switch that conducts at ss, stronger I2 precharge switches, HOLD three edges, CH 2.4 pF (design note 45).
+     - make wake-mismatch; row wake_mismatch.

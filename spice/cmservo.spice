@@ -41,14 +41,14 @@ XM2A  Y     INN   T2    VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=4    ad=0.58  
 XM2B  X     REF   T2    VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=4    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches XM1A
 XMPX  X     X     VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ lvt: pfet_01v8 needs 1.2 V at ss -40 C; X about 0.67 V there
 XMPY  Y     X     VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ matches XMPX
-XCH   Y     VSS   sky130_fd_pr__cap_mim_m3_1 w=40 l=40         $ 3.2 pF, sets the loop's unity gain
+XCH   Y     VSS   sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6     $ 2.4 pF, sets the loop's unity gain: 3.2 pF was too slow at ss, 1.6 pF rang
 
-* Wake: while HOLD is high, Y is tied to X, where both stages are balanced
-* and VCMR sits at VCM. HOLD rises with RST and falls six P1 edges after
-* it (about 0.66 us after EN), once the CMFB has brought the I2 common mode
-* in from its precharge level: integrating that transient wound the servo
-* up, and the common mode then undershot by 36 mV and took 1.54 us to
-* settle at ss. In power-down the tails are off, HOLD is low and Y keeps
+* Wake: while HOLD is high, Y is tied to X, where both stages are
+* balanced and VCMR sits at VCM. HOLD rises with RST and falls three P1
+* edges after it (about 0.53 us after EN at ss), once the CMFB has brought
+* the I2 common mode in from its precharge level: integrating that
+* transient winds the servo up, and six edges left it too little of the
+* microsecond. In power-down the tails are off, HOLD is low and Y keeps
 * its charge: CH is not moved, so entering power-down draws no charge from
 * VDDA (pulling it to VDDA showed as 4.5 uA in the power-down window of the
 * wake bench, and Y held at VSS drew 21 uA through the input pairs).
@@ -56,21 +56,18 @@ XCH   Y     VSS   sky130_fd_pr__cap_mim_m3_1 w=40 l=40         $ 3.2 pF, sets th
 * drifted to, and in the rest of HOLD the mirror brings them up to it with
 * a time constant near 0.1 us; left to the 8 uA of the tails, CH came down
 * from VDDA too late and the wake at ss took 1.81 us.
-* The count is a register of six gdffr on one pair of clock inverters,
-* reset by RST; HOLD = not H6 and not PD.
+* The count is a register of three gdffr on one pair of clock inverters,
+* reset by RST; HOLD = not H3 and not PD.
 XHCN  CK   hckn VDDD VSS ginv
 XHCP  hckn hckp VDDD VSS ginv
 XH1   VDDD H1 RST CK hckn hckp VDDD VSS gdffr
 XH2   H1   H2 RST CK hckn hckp VDDD VSS gdffr
 XH3   H2   H3 RST CK hckn hckp VDDD VSS gdffr
-XH4   H3   H4 RST CK hckn hckp VDDD VSS gdffr
-XH5   H4   H5 RST CK hckn hckp VDDD VSS gdffr
-XH6   H5   H6 RST CK hckn hckp VDDD VSS gdffr
 XHP   PDB  hpd  VDDD VSS ginv
-XHA   H6   hpd  HOLD VDDD VSS gnor2
+XHA   H3   hpd  HOLD VDDD VSS gnor2
 XHI   HOLD HOLDB VDDD VSS ginv
-XSHN  Y     HOLD  X     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ standard Vt, less leakage into CH
-XSHP  Y     HOLDB X     VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ passes X near 1.1 V at ff
+XSHN  Y     HOLD  X     VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ lvt: a 0.42 um standard-Vt NMOS barely conducted at 0.55 V at ss -40 C and left Y 0.12 V below X
+XSHP  Y     HOLDB X     VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ passes X near 1.1 V at ff
 
 * ---------------------------------------------------------------- stage 2
 * Stage 2 compares Y with X, so the loop settles with the two drains of

@@ -69,10 +69,14 @@ xmtn2 tpn P2 SN   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * ---------------------------------------------------------------- wake precharge, RST
 xmrsp SP  RST  VCMI VSS  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrsn SN  RST  VCMI VSS  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrop OUTP RST  VCM VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmropp OUTP RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmron OUTN RST  VCM VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmronp OUTN RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The output switches hold I2 at VCM against the OTA while VBC comes up.
+* At ss and -40 C the NMOS is nearly off at VCM, so the PMOS carries it:
+* at 2 um I2 sat 115 mV above VCM when RST fell and the CMFB walked it in
+* over 0.4 us; at 16 um it is within 26 mV at ss in eight mismatch samples.
+xmrop OUTP RST  VCM VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmropp OUTP RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmron OUTN RST  VCM VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmronp OUTN RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---------------------------------------------------------------- parasitic estimates
 * MIM bottom plates to substrate and wiring, until drawn

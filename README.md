@@ -54,7 +54,7 @@ the temperatures and the mismatch samples that the row names.
 | Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 4.2 mV) | ss | extracted core | CI18 |
 | Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 18.2 mV, 8.8 mV rms) | ss sample 1 | extracted core | CI18 |
 | 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic | CI18 |
-| Stage-2 coefficient c | <= 0.5% | 0.67% (out of reach, three attempts) | ss -40 C | extracted core | CI18 |
+| Stage-2 coefficient c | <= 0.5% | 0.69% (out of reach, three attempts) | ss -40 C | extracted core | settle2 |
 | I2 common mode against the taps' mid-point | <= 5 mV | 4.96 mV | ff | extracted core | CI18 |
 | Strobe after the P2D fall | >= 0.2 ns | 0.609 ns | ff 27 C | extracted core | CI18 |
 | Shortest P1 or P2 pulse | >= 20 ns | 26.95 ns | ss | extracted core | CI18 |
@@ -62,10 +62,10 @@ the temperatures and the mismatch samples that the row names.
 | Flash static error, rms, 3 samples | <= 15 mV | 13.88 mV | tt sample 2 | schematic | CI18 |
 | String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic | CI18 |
 | Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI18 |
-| Wake-up from EN | <= 1 us | 0.661 us (EN 5 ns after a rising CLK edge, no input); CM2 settles last and slowly, so other EN phases and sources lengthen it by more than a tenth, and the figure is not a bound | ss | extracted core | wake-nominal |
-| Wake-up, stretch | <= 0.5 us | 0.661 us (missed, stretch; conditions as above) | ss | extracted core | wake-nominal |
-| Wake-up under mismatch, 2 samples at ss | <= 1 us | fails on the wired int1: 1.688 us on sample 2; 2 of 8 samples over 1 us (conditions as above) | ss sample 2 | extracted core | wake-mismatch |
-| Output common modes from VCM during RST (printed) | | 476 mV | ss sample 7, I2 | extracted core | wake-mismatch |
+| Wake-up from EN | <= 1 us | 0.627 us (EN 5 ns after a rising CLK edge, no input), the worst over -40, 27 and 85 C at each corner; the figure holds for this EN phase and these sources and is not a bound | ss -40 C | extracted core | wake-nominal |
+| Wake-up, stretch | <= 0.5 us | 0.627 us (missed, stretch; conditions as above) | ss -40 C | extracted core | wake-nominal |
+| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.976 us, also the worst of the 8 samples of make wake-mismatch (conditions as above) | ss sample 1 | extracted core | wake-mismatch |
+| Output common modes from VCM during RST (printed) | | 488 mV (I1; I2 at most 122 mV) | ss 27 C, I1 | extracted core | wake-nominal |
 | Supply power | <= 5 mW | 3.73 mW | tt | extracted core | CI18 |
 | Power-down current | <= 5 uA | 2.20 uA | ff | extracted core | CI18 |
 | Bias start-up after a supply ramp | <= 1 us | 0.0087 us | ss -40 C | schematic | CI18 |
@@ -84,9 +84,10 @@ The runs are listed below.
 | CI15 | fresh-clone .ci/run of commit 817d7dd, 21 December 2026, 23:17 UTC to 01:15 UTC on 22 December, 117.5 minutes and 892 CPU-minutes on a slow evening of the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS; the core's last niced settle runs were reniced by hand 55 s before the last of them ended, near the 100-minute limit they then had (doc/timing.rst, section 13) |
 | CI14 | fresh-clone .ci/run of commit bbbb728, the same circuit, 21 December 2026, 21:53 to 23:10 UTC, 76.8 minutes and 559 CPU-minutes, exit 2: signoff/sevdel.toml failed on the flow bench alone, which make -j3 had broken (Sevdel design notes, section 42); every figure equals CI15's |
 | CI11 | fresh-clone .ci/run of commit 619bb2a, the same circuit, 21 December 2026, 12:12 to 13:57 UTC, 105 minutes on an earlier 8-core Intel machine, exit 2 on two faults since fixed; every figure equals CI15's (doc/timing.rst, section 11) |
-| wake-nominal | signoff sim signoff/sevdel.toml wake at tt, ss and ff on the wired int1, 23 December 2026 (build/signoff/x-wake-nom-int1): 0.325, 0.661 and 0.242 us |
-| wake-mismatch | make wake-mismatch (signoff sim signoff/mismatch.toml wake at ss, eight samples) on the wired int1, 23 December 2026 (build/signoff/x-wake-mm8-int1): 0.941, 1.688, 1.192, 0.732, 0.718, 0.789, 0.743 and 0.857 us |
-| wake tt, wake-offset | signoff sim signoff/sevdel.toml wake at tt with two samples, and at ss with the replica offset at four sigma either way, on this circuit (build/signoff/n3-wake-tt-mm, n3-wake-offset) |
+| wake-nominal | signoff sim signoff/sevdel.toml wake at tt, ss and ff, each at -40, 27 and 85 C, on this circuit, 23 December 2026 (build/signoff/y3-wake-temps): 0.627 us at most, at ss and -40 C |
+| wake-mismatch | make wake-mismatch (signoff sim signoff/mismatch.toml wake at ss, eight samples) on this circuit, 23 December 2026 (build/signoff/y3-wake-mm8): 0.976, 0.741, 0.904, 0.739, 0.620, 0.768, 0.741 and 0.691 us; on the circuit before, 2 of 8 over 1 us (Sevdel design notes, section 45) |
+| settle2 | signoff sim signoff/sevdel.toml settle2 at tt, ss and ff, each at -40, 27 and 85 C, on this circuit, 23 December 2026 (build/signoff/y3-settle2) |
+| wake tt, ff, wake-offset | signoff sim signoff/sevdel.toml wake at tt and ff with two samples, and at ss with the replica offset at four sigma either way (make wake-offset), on this circuit, 23 December 2026 (build/signoff/y3-wake-ttff-mm, y3-wake-offset): 0.803 and 0.627 us at tt, 0.713 and 0.545 us at ff, 0.870 and 0.864 us at ss (Sevdel block benches at crossed corners, section 7) |
 | dc-mismatch tt, ff | make dc-mismatch CORNER=tt and ff on this circuit, 21 December 2026, 17:48 to 18:59 UTC (build/signoff/dc-mismatch-tt, dc-mismatch-ff): stage2_errors 0 in all four samples, worst wrong flash decision 13.9 mV (Sevdel block benches at crossed corners, section 6) |
 | prof-ss, mm-wake | signoff sim signoff/sevdel.toml dc at ss alone (33.8 minutes) and signoff sim signoff/mismatch.toml wake at ss with two samples, on this circuit, 21 December 2026 (doc/timing.rst, section 13) |
 | servo attempt 3 | signoff sim wake at ss (nominal, two samples, four-sigma replica offset), tt and ff with the third servo, not kept (Sevdel design notes, section 41; build/signoff/hA-wake-*) |

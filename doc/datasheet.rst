@@ -203,8 +203,9 @@ merged into one multiplied instance (layout/merge.py), routing included.
 The whole-part benches of signoff/sevdel.toml and signoff/mismatch.toml
 simulate the same extracted int1. In CI18 the wiring of int1 adds
 119 fF to the 2693 fF of wiring capacitance that the leaves' extractions
-hold, and the settle bench gives 22.305 ns on int1 at ss and 85 C against
-22.139 ns in the whole part on the leaves. The plot below (int1, 175.5 x
+hold. In CI19 the settle bench gives 22.312 ns on int1 alone at ss and
+85 C and 22.313 ns in the whole part, against 22.139 ns on the leaves in
+CI18. The plot below (int1, 175.5 x
 289.6 um) is written by the same script and copied from
 build/layout/core_layout.png.
 

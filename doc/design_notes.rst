@@ -932,23 +932,33 @@ Attempt 3 is kept. Its slowest sample (1) carries a replica offset of
 -14 mV, and CM2 comes within 10 mV of its final value 0.976 us after EN,
 so the margin is 24 ns. With CH at 3.2 pF the same sample took 1.168 us,
 and with 1.6 pF sample 6 rang and took 1.312 us (scratch copies of the
-runs, build/scratch/w). The failures of attempts 1 and 2 were not in the
-loop's speed. In the slow samples the I2 outputs swing up to 0.2 V a side
-at ss, where the input pairs of stage 1 leave their linear range, and the
-common mode that stage 1 reports then moves with the I2 pattern. A loop
-with a proportional path passes that error to VCMR at once, so CM2
-wandered by 10 to 20 mV for microseconds. The integrating loop averages it.
+runs, build/scratch/w). Attempts 1 and 2 did not fail on the loop's
+speed. In sample 6 of attempt 1 the I2 outputs swung up to 0.2 V a side
+after 1 us, and from then on the servo drove the cycle mean of CM2 down to
+20 mV below the mid-point, as if stage 1 had that much offset. Its input
+pairs are linear over little more than that swing at ss, so the common
+mode that they report moves with the I2 pattern, and the degeneration of
+attempt 2 left CM2 wandering by 10 mV. A loop with a proportional path
+passes that error to VCMR at once, and the integrating loop averages it.
 
 The nominal wake of attempt 3 is at most 0.627 us over tt, ss and ff at
 -40, 27 and 85 C (build/signoff/y3-wake-temps), and the first two
 mismatch samples at tt and ff wake in 0.803 and 0.627 us and in 0.713 and
 0.545 us (corners, section 7). The same servo with the old RST switches
 of int2_sc put four of the eight ss samples over 1 us, the worst at 1.660
-us (a scratch copy of the project, build/signoff/alt-mm8), so both fixes
-are needed. The larger switches add about 10 fF to each I2 output, and
+us (build/signoff/alt-mm8 in a scratch copy of the project), so both
+fixes are needed. The larger switches add about 10 fF to each I2 output, and
 the error of c at ss and -40 C rises from 0.663% to 0.691% (settle2,
-build/signoff/alt-settle2-oldrst and y3-settle2), a row that is out of
-reach. A 1 um NMOS with a two-finger 16 um PMOS gave 0.684% and a worst
-wake of 0.989 us (build/signoff/alt2-settle2 and alt2-mm8). The crossed
+build/signoff/y3-settle2, and alt-settle2-oldrst in the scratch copy), a
+row that is out of reach. A 1 um NMOS with a two-finger 16 um PMOS gave 0.684% and a worst
+wake of 0.989 us (build/signoff/alt2-settle2 and alt2-mm8, in a second
+scratch copy). The crossed
 corners of the block benches (corners, sections 2 to 6) were not run
 again.
+
+The fresh-clone run CI19 of this circuit gave the same wakes on the two
+samples of row wake_mismatch (0.976 and 0.741 us) and nominally (0.627 us
+at ss). In it the sine record at tt gave 58.67 dB against 51.74 dB in
+CI18, and the I2 common mode 4.87 mV from the taps' mid-point at ff
+against 4.96 mV. Which of the changes since CI18 (the wired int1 in the
+whole part, the servo or the RST switches) moved them was not traced.

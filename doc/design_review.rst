@@ -370,8 +370,8 @@ it. All three are listed in signoff/pending until then.
        periods longer and time the step against I1 (I2) at the end of it,
        and fail when it still moves (design notes 31 to 33). On 10 uA the
        drawn core took 25.02 ns at ss and 85 C. OTA1 now runs on 15 uA,
-       which gives 22.139 ns in the whole part and 22.305 ns on the
-       wired core int1 alone at ss and 85 C (CI18), at least 2.6 ns of
+       which gives 22.313 ns in the whole part and 22.312 ns on the
+       wired core int1 alone at ss and 85 C (CI19), at least 2.6 ns of
        margin; 17.5 uA cost the swing gain, so the plan's 17 ns
        needs a redrawn OTA.
      - settle bench in both configurations, row settle at nine points;

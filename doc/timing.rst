@@ -1081,3 +1081,47 @@ The same work took 83 and 94 minutes within two hours on this machine.
 Five fresh-clone runs of it have now taken 77 to 118 minutes and 559 to
 892 CPU-minutes, against a target of 60 minutes and 300 CPU-minutes. The
 run time stays open (signoff/pending, ci-time).
+
+16 The whole part on the wired core
+===================================
+
+The whole part's benches now simulate the extracted int1 in place of its
+three leaves, and the servo's hold register has three flip-flops instead
+of six (Sevdel design notes, section 45). The machine has changed as
+well. It is an 8-core AMD EPYC of family 25 under KVM, against family 23
+for CI14 to CI18.
+
+The fresh-clone .ci/run of commit bb56b9c (CI19; 23 December 2026,
+05:45:45 to 06:18:51 UTC, empty HOME, CI=true, nothing else running)
+took 33.1 minutes and 248 CPU-minutes (14799 s user and 104 s system
+time) and exited 0: signoff/sevdel.toml ended SIGNOFF OPEN, and
+signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS. The table lists
+the whole-modulator runs, from the first to the last file that each
+wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CI19
+   * - dc at ff
+     - 29.8 min
+   * - dc at tt
+     - 29.5 min
+   * - sine at tt
+     - 30.1 min
+   * - dc at ss
+     - 32.7 min
+   * - dc at ss, sample 1 (signoff/mismatch.toml)
+     - 32.4 min
+   * - dc at ss, sample 2 (signoff/mismatch.toml)
+     - 31.5 min
+
+The run is inside the 60-minute target and under 300 CPU-minutes on this
+machine. The speed is mostly the machine's. The wake at ss on the wired
+int1 before the servo's repair, the same circuit and samples as the
+design runs of section 15 (0.94 and 1.69 us on samples 1 and 2), took
+about 5 minutes a sample here against 10 to 15 minutes there. The same
+work took 77 to 118 minutes on the family-23 machine, and the project's CI run of 4a9c00d ended one second inside
+CI's limit, so the run time on a slower runner stays open (signoff/pending,
+ci-time).

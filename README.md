@@ -44,40 +44,41 @@ the temperatures and the mismatch samples that the row names.
 | Row | Limit | Result | Worst at | Source | Run |
 | --- | --- | --- | --- | --- | --- |
 | SNDR at -6 dBFS, 4096 cycles | >= 56 dB | not built | | model | |
-| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.036% | ss | extracted core | CI18 |
-| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 51.74 dB | tt | extracted core | CI18 |
-| First-integrator settling to 0.5% of the settled value | <= 25 ns | 22.139 ns (whole part, leaves); 22.305 ns (int1 alone) | ss 85 C | extracted core | CI18 |
-| OTA DC gain, at OTA1's 15 uA | >= 60 dB | 64.08 dB | ss 85 C | extracted | CI18 |
-| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 73.13 deg | tt -40 C | extracted | CI18 |
-| OTA common-mode loop phase margin | >= 45 deg | 82.50 deg | ff -40 C | extracted | CI18 |
-| Core DRC (KLayout and Magic), LVS | 0, match | 0, match | int1, ota, cmfb, int1_sc | extracted | CI18 |
-| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 4.2 mV) | ss | extracted core | CI18 |
-| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 18.2 mV, 8.8 mV rms) | ss sample 1 | extracted core | CI18 |
-| 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic | CI18 |
-| Stage-2 coefficient c | <= 0.5% | 0.69% (out of reach, three attempts) | ss -40 C | extracted core | settle2 |
-| I2 common mode against the taps' mid-point | <= 5 mV | 4.96 mV | ff | extracted core | CI18 |
-| Strobe after the P2D fall | >= 0.2 ns | 0.609 ns | ff 27 C | extracted core | CI18 |
-| Shortest P1 or P2 pulse | >= 20 ns | 26.95 ns | ss | extracted core | CI18 |
-| Latch offset sigma, 30 samples | <= 15 mV | 9.28 mV (8.76 ss, 9.39 ff) | tt | schematic | CI18 |
-| Flash static error, rms, 3 samples | <= 15 mV | 13.88 mV | tt sample 2 | schematic | CI18 |
-| String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic | CI18 |
-| Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI18 |
-| Wake-up from EN | <= 1 us | 0.627 us (EN 5 ns after a rising CLK edge, no input), the worst over -40, 27 and 85 C at each corner; the figure holds for this EN phase and these sources and is not a bound | ss -40 C | extracted core | wake-nominal |
-| Wake-up, stretch | <= 0.5 us | 0.627 us (missed, stretch; conditions as above) | ss -40 C | extracted core | wake-nominal |
-| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.976 us, also the worst of the 8 samples of make wake-mismatch (conditions as above) | ss sample 1 | extracted core | wake-mismatch |
+| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.035% | ss | extracted core | CI19 |
+| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 58.67 dB (51.74 dB in CI18, before the wired int1 and the servo of design note 45; the rise is not traced to either) | tt | extracted core | CI19 |
+| First-integrator settling to 0.5% of the settled value | <= 25 ns | 22.313 ns (whole part); 22.312 ns (int1 alone) | ss 85 C | extracted core | CI19 |
+| OTA DC gain, at OTA1's 15 uA | >= 60 dB | 64.08 dB | ss 85 C | extracted | CI19 |
+| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 73.13 deg | tt -40 C | extracted | CI19 |
+| OTA common-mode loop phase margin | >= 45 deg | 82.50 deg | ff -40 C | extracted | CI19 |
+| Core DRC (KLayout and Magic), LVS | 0, match | 0, match | int1, ota, cmfb, int1_sc | extracted | CI19 |
+| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 4.1 mV) | ss | extracted core | CI19 |
+| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 22.9 mV, 9.4 mV rms) | ss sample 1 | extracted core | CI19 |
+| 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic | CI19 |
+| Stage-2 coefficient c | <= 0.5% | 0.69% (out of reach, three attempts) | ss -40 C | extracted core | CI19 |
+| I2 common mode against the taps' mid-point | <= 5 mV | 4.87 mV | ff | extracted core | CI19 |
+| Strobe after the P2D fall | >= 0.2 ns | 0.606 ns | ff 27 C | extracted core | CI19 |
+| Shortest P1 or P2 pulse | >= 20 ns | 26.95 ns | ss | extracted core | CI19 |
+| Latch offset sigma, 30 samples | <= 15 mV | 9.28 mV (8.76 ss, 9.39 ff) | tt | schematic | CI19 |
+| Flash static error, rms, 3 samples | <= 15 mV | 13.88 mV | tt sample 2 | schematic | CI19 |
+| String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic | CI19 |
+| Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI19 |
+| Wake-up from EN | <= 1 us | 0.627 us (EN 5 ns after a rising CLK edge, no input), also the worst over -40, 27 and 85 C at each corner; the figure holds for this EN phase and these sources and is not a bound | ss -40 C | extracted core | CI19; wake-nominal |
+| Wake-up, stretch | <= 0.5 us | 0.627 us (missed, stretch; conditions as above) | ss -40 C | extracted core | CI19 |
+| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.976 us, also the worst of the 8 samples of make wake-mismatch (conditions as above) | ss sample 1 | extracted core | CI19; wake-mismatch |
 | Output common modes from VCM during RST (printed) | | 488 mV (I1; I2 at most 122 mV) | ss 27 C, I1 | extracted core | wake-nominal |
-| Supply power | <= 5 mW | 3.73 mW | tt | extracted core | CI18 |
-| Power-down current | <= 5 uA | 2.20 uA | ff | extracted core | CI18 |
-| Bias start-up after a supply ramp | <= 1 us | 0.0087 us | ss -40 C | schematic | CI18 |
-| OTA gain over a 0.25 V swing, project row, CMC held by a fixed source | >= 60 dB | 60.56 dB with CMC held fixed; with the CMFB holding the common mode it fails at ss 85 C | ss 85 C | extracted core | CI18 |
-| Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic | CI18 |
-| Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic | CI18 |
-| Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic | CI18 |
+| Supply power | <= 5 mW | 3.73 mW | tt | extracted core | CI19 |
+| Power-down current | <= 5 uA | 2.19 uA | ff | extracted core | CI19 |
+| Bias start-up after a supply ramp | <= 1 us | 0.0087 us | ss -40 C | schematic | CI19 |
+| OTA gain over a 0.25 V swing, project row, CMC held by a fixed source | >= 60 dB | 60.56 dB with CMC held fixed; with the CMFB holding the common mode it fails at ss 85 C | ss 85 C | extracted core | CI19 |
+| Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic | CI19 |
+| Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic | CI19 |
+| Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic | CI19 |
 
 The runs are listed below.
 
 | Run | What it is |
 | --- | --- |
+| CI19 | fresh-clone .ci/run of commit bb56b9c, 23 December 2026, 05:45 to 06:19 UTC, 33.1 minutes and 248 CPU-minutes on the 8-core machine (an AMD EPYC of a later family than that of CI14 to CI18), exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS, unattended; the first CI run of the whole part on the wired int1 and of the servo of design note 45 (doc/timing.rst, section 16) |
 | CI18 | fresh-clone .ci/run of commit 1442d06, 22 December 2026, 22:42 UTC to 00:16 UTC on 23 December, 94.0 minutes and 694 CPU-minutes on the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS, unattended; every figure of the whole part equals CI16's, and signoff/core.toml judges the wired int1 (doc/timing.rst, section 15) |
 | CI17 | fresh-clone .ci/run of commit f4ce131, 22 December 2026, 21:10 to 22:33 UTC, 83.1 minutes and 602 CPU-minutes, exit 2: signoff/core.toml failed on its planted layout fault alone, whose build layout/int1.py then refused (Sevdel design notes, section 44); every figure equals CI18's |
 | CI16 | fresh-clone .ci/run of commit a32b2e8, 22 December 2026, 04:17 to 05:57 UTC, 99.5 minutes and 749 CPU-minutes on the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS, unattended; every figure equals CI15's (doc/timing.rst, section 14) |
@@ -86,7 +87,6 @@ The runs are listed below.
 | CI11 | fresh-clone .ci/run of commit 619bb2a, the same circuit, 21 December 2026, 12:12 to 13:57 UTC, 105 minutes on an earlier 8-core Intel machine, exit 2 on two faults since fixed; every figure equals CI15's (doc/timing.rst, section 11) |
 | wake-nominal | signoff sim signoff/sevdel.toml wake at tt, ss and ff, each at -40, 27 and 85 C, on this circuit, 23 December 2026 (build/signoff/y3-wake-temps): 0.627 us at most, at ss and -40 C |
 | wake-mismatch | make wake-mismatch (signoff sim signoff/mismatch.toml wake at ss, eight samples) on this circuit, 23 December 2026 (build/signoff/y3-wake-mm8): 0.976, 0.741, 0.904, 0.739, 0.620, 0.768, 0.741 and 0.691 us; on the circuit before, 2 of 8 over 1 us (Sevdel design notes, section 45) |
-| settle2 | signoff sim signoff/sevdel.toml settle2 at tt, ss and ff, each at -40, 27 and 85 C, on this circuit, 23 December 2026 (build/signoff/y3-settle2) |
 | wake tt, ff, wake-offset | signoff sim signoff/sevdel.toml wake at tt and ff with two samples, and at ss with the replica offset at four sigma either way (make wake-offset), on this circuit, 23 December 2026 (build/signoff/y3-wake-ttff-mm, y3-wake-offset): 0.803 and 0.627 us at tt, 0.713 and 0.545 us at ff, 0.870 and 0.864 us at ss (Sevdel block benches at crossed corners, section 7) |
 | dc-mismatch tt, ff | make dc-mismatch CORNER=tt and ff on this circuit, 21 December 2026, 17:48 to 18:59 UTC (build/signoff/dc-mismatch-tt, dc-mismatch-ff): stage2_errors 0 in all four samples, worst wrong flash decision 13.9 mV (Sevdel block benches at crossed corners, section 6) |
 | prof-ss, mm-wake | signoff sim signoff/sevdel.toml dc at ss alone (33.8 minutes) and signoff sim signoff/mismatch.toml wake at ss with two samples, on this circuit, 21 December 2026 (doc/timing.rst, section 13) |

@@ -34,7 +34,7 @@ dc-mismatch: deps layout
 
 # The wake at ss on eight fixed-seed mismatch samples, row wake_mismatch
 # of signoff/mismatch.toml taken further than its two samples in CI: a
-# design run, about 15 minutes on eight cores.
+# design run, 5 to 7 minutes on the eight cores of this machine.
 wake-mismatch: deps layout
 	signoff sim signoff/mismatch.toml wake --corner ss --samples 8 --out build/signoff/wake-mismatch
 

@@ -73,6 +73,8 @@ xmrsn SN  RST  VCMI VSS  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 
 * At ss and -40 C the NMOS is nearly off at VCM, so the PMOS carries it:
 * at 2 um I2 sat 115 mV above VCM when RST fell and the CMFB walked it in
 * over 0.4 us; at 16 um it is within 26 mV at ss in eight mismatch samples.
+* The slowest ss sample woke in 0.976 us with the 8 um NMOS, and in 0.989
+* us with a 1 um NMOS and the PMOS in two fingers.
 xmrop OUTP RST  VCM VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmropp OUTP RSTB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmron OUTN RST  VCM VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

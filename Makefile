@@ -32,11 +32,14 @@ dc wake settle settle2 dac3 ota latch start: deps
 dc-mismatch: deps layout
 	signoff sim $(CONFIG) dc --corner $(CORNER) --samples 2 --out build/signoff/dc-mismatch-$(CORNER)
 
-# The wake at ss on eight fixed-seed mismatch samples, row wake_mismatch
-# of signoff/mismatch.toml taken further than its two samples in CI: a
-# design run, 5 to 7 minutes on the eight cores of this machine.
+# The wake at ss on 24 fixed-seed mismatch samples, row wake_mismatch of
+# signoff/mismatch.toml taken further than its two samples in CI, in the
+# bench's conditions and again with a 0.35 V differential input and EN
+# after a falling CLK edge: a design run, about 15 minutes on the eight
+# cores of this machine.
 wake-mismatch: deps layout
-	signoff sim signoff/mismatch.toml wake --corner ss --samples 8 --out build/signoff/wake-mismatch
+	signoff sim signoff/mismatch.toml wake --corner ss --samples 24 --out build/signoff/wake-mismatch
+	signoff sim signoff/mismatch.toml wake --corner ss --samples 24 --at vdiff=0.35 --at en_half=1 --out build/signoff/wake-mismatch-input
 
 # The wake at ss with the stage-2 replica offset moved by four sigma
 # (20.9 mV sigma, 30 fixed seeds) either way: a design run, outside CI.

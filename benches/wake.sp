@@ -7,10 +7,14 @@ Sevdel wake-up from power-down, converting power and power-down current
 * ---------------------------------------------------------------- timing
 * CLK rises at 10 ns + k * tclk. EN rises 5 ns after edge 8, after the
 * synchronizer has flushed, and falls 5 ns after edge 48, 2.5 us later.
-.param tclk  = 62.5n
-.param ton   = {10n + 8*tclk + 5n}
-.param toff  = {10n + 48*tclk + 5n}
-.param tedge = 150p
+* With en_half = 1 both EN edges come half a cycle later, about 5 ns after
+* the falling CLK edge, the other phase at which the synchronizer sees EN.
+.param tclk    = 62.5n
+.param en_half = 0
+.param tphase  = {en_half*tclk/2}
+.param ton     = {10n + 8*tclk + 5n + tphase}
+.param toff    = {10n + 48*tclk + 5n + tphase}
+.param tedge   = 150p
 
 * ---------------------------------------------------------------- design runs
 * A one-off run sets replica_offset (V, --at replica_offset=0.08) to move
@@ -19,6 +23,11 @@ Sevdel wake-up from power-down, converting power and power-down current
 * extraction). CI runs leave it at zero and alter nothing.
 .param replica_offset = 0
 .csparam replica_offset = {replica_offset}
+
+* vdiff (V) sets a differential DC input about 0.9 V, within the 1 Vpp
+* full scale: the wake with the integrators swinging (--at vdiff=0.35).
+* CI's locked rows leave it at zero.
+.param vdiff = 0
 
 * ---------------------------------------------------------------- supplies and reference
 vdda  vdda_s 0 {vdd}
@@ -37,9 +46,9 @@ vclk clk_s 0 pulse(0 {vdd} 10n {tedge} {tedge} 31.1n {tclk})
 rclk clk_s clk 50
 ven  en_s 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd} {toff} {vdd} {toff+tedge} 0)
 ren  en_s en 50
-vinp inp_s 0 0.9
+vinp inp_s 0 {0.9 + vdiff/2}
 rinp inp_s inp 100
-vinn inn_s 0 0.9
+vinn inn_s 0 {0.9 - vdiff/2}
 rinn inn_s inn 100
 
 * ---------------------------------------------------------------- device under test

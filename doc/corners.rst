@@ -755,42 +755,39 @@ guard of 36 mV.
 7 Wake under mismatch
 =====================
 
-Row wake_mismatch holds wake.t_us at 1 us in two fixed-seed mismatch
-samples at ss in CI. make wake-mismatch takes the same row to eight
-samples at ss, and the first two samples at tt and ff were run once
-outside CI with the nominal run beside them, all on the wired int1 with
-the servo and precharge of design note 45 (signoff sim
-signoff/mismatch.toml wake --corner ss --samples 8, build/signoff/
-y3-wake-mm8, and signoff sim signoff/sevdel.toml wake --corner tt,ff
---samples 2, build/signoff/y3-wake-ttff-mm, 23 December 2026). The table
-lists them.
+**The part fails under mismatch at ss.** Row wake_mismatch holds
+wake.t_us at 1 us in two fixed-seed mismatch samples at ss in CI, and
+they pass (0.976 and 0.741 us), but make wake-mismatch takes the same row
+to 24 samples, in the wake bench's conditions and again with a 0.35 V
+differential input and EN 5 ns after a falling CLK edge, and there 2 and
+3 of the 24 samples miss (signoff sim signoff/mismatch.toml wake --corner
+ss --samples 24, build/signoff/p1-wake-mm24 and p1-wake-mm24-in, 23
+December 2026). The table lists the wakes of samples 1 to 24 in us.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Nominal, us
-     - Samples, us
-     - Slowest signal
-   * - tt
-     - 0.299
-     - 0.803, 0.627
-     - CM2 in sample 1
-   * - ss
-     - 0.627
-     - 0.976, 0.741, 0.904, 0.739, 0.620, 0.768, 0.741, 0.691
-     - CM2 in samples 1 and 3, CM1 in the others
-   * - ff
-     - 0.238
-     - 0.713, 0.545
-     - CM2 in sample 1
+   * - Conditions
+     - Samples 1 to 12
+     - Samples 13 to 24
+   * - bench
+     - 0.976, 0.741, 0.904, 0.739, 0.620, 0.768, 0.741, 0.691, 0.673,
+       **1.886**, 0.729, 0.663
+     - 0.766, 0.860, **1.611**, 0.752, 0.768, 0.958, 0.683, 0.838, 0.734,
+       0.610, 0.682, 0.704
+   * - 0.35 V input, EN after a falling edge
+     - 0.930, 0.768, 0.897, 0.763, 0.647, **1.083**, 0.991, 0.726, 0.669,
+       **1.803**, 0.770, **1.286**
+     - 0.781, 0.778, 0.777, 0.767, 0.803, 0.820, 0.741, 0.900, 0.799,
+       0.706, 0.712, 0.760
 
-Every sample wakes within 1 us, the slowest with 24 ns to spare. In
-samples 1 and 3 at ss the servo removes a replica offset of -14 and
--34 mV after HOLD falls; in sample 3 it stops at the end of its range and
-CM2 ends 22 mV below VCM (servo-range-ss). In the other samples CM1 is the
-last signal: the first integrator's own CMFB walks it in from the
-precharge level, up to 0.25 V above VCM when RST falls (wake-precharge).
+CM2 is the last signal in every sample that misses. Rows wake_offset and
+wake_offset_input set the replica offset on nominal devices instead, at
+-25 and +35 mV, where the servo must move VCMR near either end of its
+range: they take 0.919 and 1.193 us in the bench's conditions and 1.155
+and 0.963 us with the input (build/signoff/p1-wake-off0 and p1-wake-off).
+The first two samples at tt and ff wake in 0.803 and 0.627 us and in
+0.713 and 0.545 us (build/signoff/y3-wake-ttff-mm).
 With the replica offset moved by four sigma either way at ss (make
 wake-offset, build/signoff/y3-wake-offset), the wake takes 0.870 and
 0.864 us, with VCMR at the ends of the servo's range. The power-down

@@ -962,3 +962,32 @@ at ss). In it the sine record at tt gave 58.67 dB against 51.74 dB in
 CI18, and the I2 common mode 4.87 mV from the taps' mid-point at ff
 against 4.96 mV. Which of the changes since CI18 (the wired int1 in the
 whole part, the servo or the RST switches) moved them was not traced.
+
+46 Wake under mismatch where the servo must move far
+=====================================================
+
+The eight samples of section 45 all woke within 1 us at ss, but none of
+them needed a large correction of the stage-2 servo inside its range.
+make wake-mismatch now runs 24 samples at ss, in the wake bench's
+conditions and again with a 0.35 V differential DC input and EN 5 ns
+after a falling CLK edge (bench parameters vdiff and en_half). Samples 10
+and 15 wake in 1.886 and 1.611 us, and with the input samples 6, 10 and
+12 wake in 1.083, 1.803 and 1.286 us (build/signoff/p1-wake-mm24 and
+p1-wake-mm24-in, 23 December 2026). Rows wake_offset and
+wake_offset_input of signoff/mismatch.toml set the replica offset to -25
+and +35 mV on nominal devices: 0.919 and 1.193 us, and 1.155 and 0.963 us
+with the input (build/signoff/p1-wake-off0, p1-wake-off).
+
+Probes of the servo in a scratch copy of sample 10 (build/scratch/w)
+show two causes.
+
+- The servo starts every wake at its balance, with VCMR at VCM, so when
+  HOLD falls, about 0.53 us after EN, CM2 stands the part's replica
+  offset away from its final value, and the integrating loop removes it
+  with a time constant near 0.5 us.
+- Stage 1 compares each I2 output with the taps' mid-point in its own
+  pair. At ss and -40 C those pairs are fully steered by about 0.24 V, and
+  I2 swings up to 0.23 V a side with no input. Once a pair is steered its
+  share of the common-mode gain is lost and the pairs' mismatch sets the
+  common mode: in sample 10 the servo drove CM2 from 5 mV to 40 mV
+  below the mid-point and back over 1.5 us as the I2 pattern changed.

@@ -142,7 +142,7 @@ rd2p  vcm d2p 300
 rd2n  vcm d2n 300
 xint2 vdda 0 ib2 pd i1p i1n tap0 tap28 d2p d2n vcm vcmi vcmr i2p i2n
 +     d1p d1pb d1n d1nb p1 p1b p1d p1db p2 p2b p2d p2db rst rstb int2
-xsrv  vdda vddd 0 ib2 pdb p1 rst rstb i2p i2n tap14 vcm vcmr cmservo
+xsrv  vdda vddd 0 ib2 pdb p1 p1b p2 p2b rst rstb i2p i2n tap14 vcm vcmr cmservo
 xq1   vddd 0 stb i1p i1n tap14 tap14 q1 q1b latch
 xlq   q1  0 0 vddd vddd q1l  sky130_fd_sc_hd__inv_1
 xlqb  q1b 0 0 vddd vddd q1bl sky130_fd_sc_hd__inv_1

@@ -110,7 +110,7 @@ xstr  vddd 0 refp refn pd pdb
 xdac3 vddd 0 t1 t2 t3 t4 t5 t6 t7 p1d p2d tap0 tap4 tap8 tap12 tap16 tap20 tap24 tap28 d2p d2n dac3
 xint2 vdda 0 ib2 pd i1p i1n tap0 tap28 d2p d2n vcm vcmi vcmr i2p i2n
 +     d1p d1pb d1n d1nb p1 p1b p1d p1db p2 p2b p2d p2db rst rstb int2
-xsrv  vdda vddd 0 ib2 pdb p1 rst rstb i2p i2n tap14 vcm vcmr cmservo
+xsrv  vdda vddd 0 ib2 pdb p1 p1b p2 p2b rst rstb i2p i2n tap14 vcm vcmr cmservo
 
 * ------------------------------------------------------------------
 * Flash latches on I2, as in the modulator core

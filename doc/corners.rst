@@ -755,14 +755,13 @@ guard of 36 mV.
 7 Wake under mismatch
 =====================
 
-**The part fails under mismatch at ss.** Row wake_mismatch holds
-wake.t_us at 1 us in two fixed-seed mismatch samples at ss in CI, and
-they pass (0.976 and 0.741 us), but make wake-mismatch takes the same row
-to 24 samples, in the wake bench's conditions and again with a 0.35 V
-differential input and EN 5 ns after a falling CLK edge, and there 2 and
-3 of the 24 samples miss (signoff sim signoff/mismatch.toml wake --corner
-ss --samples 24, build/signoff/p1-wake-mm24 and p1-wake-mm24-in, 23
-December 2026). The table lists the wakes of samples 1 to 24 in us.
+Row wake_mismatch holds wake.t_us at 1 us in two fixed-seed mismatch
+samples at ss in CI. make wake-mismatch takes the same row to 24 samples,
+in the wake bench's conditions and again with a 0.35 V differential input
+and EN 5 ns after a falling CLK edge, on the sampled servo of design note
+46 (signoff sim signoff/mismatch.toml wake --corner ss --samples 24,
+build/signoff/f-wake-mm24 and f-wake-mm24-in, 23 December 2026). The
+table lists the wakes of samples 1 to 24 in us.
 
 .. list-table::
    :header-rows: 1
@@ -771,24 +770,28 @@ December 2026). The table lists the wakes of samples 1 to 24 in us.
      - Samples 1 to 12
      - Samples 13 to 24
    * - bench
-     - 0.976, 0.741, 0.904, 0.739, 0.620, 0.768, 0.741, 0.691, 0.673,
-       **1.886**, 0.729, 0.663
-     - 0.766, 0.860, **1.611**, 0.752, 0.768, 0.958, 0.683, 0.838, 0.734,
-       0.610, 0.682, 0.704
+     - 0.554, 0.736, 0.736, 0.737, 0.671, 0.768, 0.745, 0.677, 0.556,
+       0.679, 0.730, 0.659
+     - 0.761, 0.953, 0.741, 0.603, 0.766, 0.778, 0.742, 0.770, 0.684,
+       0.663, 0.682, 0.661
    * - 0.35 V input, EN after a falling edge
-     - 0.930, 0.768, 0.897, 0.763, 0.647, **1.083**, 0.991, 0.726, 0.669,
-       **1.803**, 0.770, **1.286**
-     - 0.781, 0.778, 0.777, 0.767, 0.803, 0.820, 0.741, 0.900, 0.799,
-       0.706, 0.712, 0.760
+     - 0.583, 0.769, 0.768, 0.764, 0.700, 0.801, 0.776, 0.710, 0.604,
+       0.709, 0.764, 0.888
+     - 0.786, 0.725, 0.778, 0.642, 0.798, 0.812, 0.725, 0.811, 0.718,
+       0.693, 0.716, 0.720
 
-CM2 is the last signal in every sample that misses. Rows wake_offset and
-wake_offset_input set the replica offset on nominal devices instead, at
--25 and +35 mV, where the servo must move VCMR near either end of its
-range: they take 0.919 and 1.193 us in the bench's conditions and 1.155
-and 0.963 us with the input (build/signoff/p1-wake-off0 and p1-wake-off).
-The first two samples at tt and ff wake in 0.803 and 0.627 us and in
-0.713 and 0.545 us (build/signoff/y3-wake-ttff-mm).
-With the replica offset moved by four sigma either way at ss (make
-wake-offset, build/signoff/y3-wake-offset), the wake takes 0.870 and
-0.864 us, with VCMR at the ends of the servo's range. The power-down
-current of these runs is at most 2.39 uA, in sample 2 at ff.
+Every sample wakes within 1 us, the slowest (sample 14, bench conditions)
+with 47 ns to spare. Rows wake_offset and wake_offset_input set the
+replica offset on nominal devices instead, at -25 and +35 mV, where the
+servo must move VCMR near either end of its range: 0.718 and 0.800 us in
+the bench's conditions and 0.749 and 0.830 us with the input, in the same
+runs. On the circuit before the sampled servo, 2 and 3 of the 24 samples
+missed (1.886 us at worst) and the two rows took 0.919, 1.193, 1.155 and
+0.963 us (build/signoff/p1-wake-mm24, p1-wake-mm24-in, p1-wake-off0 and
+p1-wake-off). The first two samples at tt and ff wake in 0.524 and 0.625
+us and in 0.560 and 0.545 us (build/signoff/f-wake-ttff-mm). With the
+replica offset moved by four sigma either way at ss (make wake-offset,
+build/signoff/f-wake-offset), the wake takes 0.794 and 0.787 us, with
+VCMR at the ends of the servo's range, 33 mV above and 42 mV below VCM.
+The power-down current of these runs is at most 2.31 uA, in sample 1 at
+ff.

@@ -119,15 +119,18 @@ I1 up to 0.25 V above VCM then, and the CMFB walks it in after RST falls
 (design notes 35 and 45, open in signoff/pending).
 
 The CMFB of stage 2 takes its reference VCMR from cmservo instead of VCM.
-The servo integrates the difference between the I2 common mode and
-TAP14, the mid-point of the flash taps, over the whole cycle on a 2.4 pF
-capacitor, and moves VCMR until its mean is zero, so the flash thresholds
-do not move with the offset of the OTA's replica and VBC buffer. The
-CMFB's share ripple leaves the strobe a few mV below that mean (design
-note 28), and at ss the servo reaches only about +23 mV of VCMR
-(signoff/pending). It is held at its balance, with VCMR at VCM, from EN
-until three P1 edges after RST falls, about 0.53 us after EN at ss, when
-the CMFB has brought the I2 common mode in from its precharge level.
+The servo samples the I2 common mode at the end of P2, where the flash
+strobes, and TAP14, the mid-point of the flash taps, on two alike pairs
+of 30 fF capacitors, and moves VCMR until the two agree, so the flash
+thresholds do not move with the offset of the OTA's replica and VBC
+buffer. No input device sees the differential swing of I2. The loop is
+proportional and integral, on 84 kohm and 1.6 pF. From EN until three P1
+edges after RST falls, about 0.53 us after EN at ss, the integrating
+capacitor is held at the balance of the servo's first stage, so VCMR
+follows only the proportional answer while the CMFB brings the I2 common
+mode in from its precharge level; the integral then removes the rest. At
+ss the servo's second stage reaches only about -42 to +33 mV of VCMR
+(signoff/pending).
 
 4 Characteristics
 =================
@@ -177,7 +180,7 @@ The leaf blocks are listed below.
      - enable synchronizer, non-overlapping phases, strobe, wake count
    * - cmservo
      - spice/cmservo.spice
-     - stage-2 common-mode servo: I2 common mode against TAP14, integrated over the cycle, moves the CMFB reference VCMR of stage 2 (about 20 uA at tt)
+     - stage-2 common-mode servo: I2 common mode sampled at the end of P2 against TAP14, moves the CMFB reference VCMR of stage 2 (about 20 uA at tt)
 
 6 Core layout
 =============

@@ -991,3 +991,77 @@ show two causes.
   share of the common-mode gain is lost and the pairs' mismatch sets the
   common mode: in sample 10 the servo drove CM2 from 5 mV to 40 mV
   below the mid-point and back over 1.5 us as the I2 pattern changed.
+
+The servo now samples its input, and its loop is proportional and
+integral (spice/cmservo.spice).
+
+- Sense. Two alike switched-capacitor samplers take I2P and I2N, and the
+  mid-point twice, on 30 fF caps in P2, and short each pair onto its node
+  in P1: CMS, the I2 common mode at the end of P2, where the flash
+  strobes, and RMS, the mid-point. Stage 1 compares CMS with RMS, which
+  stay within tens of mV of each other, so no gate sees the differential
+  swing. Its pairs are 1 x 2 um, light enough that CMS takes nearly all
+  of each sample. The sampling switches are lvt NMOS and PMOS of one
+  width, and CMS and RMS read within 2 mV of their inputs at ss -40 C;
+  with the NMOS twice as wide they read 55 mV low, with the PMOS twice as
+  wide 20 mV high.
+- Loop. CY of 0.5 pF on Y, and CH of 1.6 pF behind RZ of 62 kohm. At
+  84 kohm, the loop of attempt 1 of section 45, the proportional step
+  also answered the CMFB's own transient after RST and overshot: two of
+  the 48 ss samples woke in 0.946 and 0.980 us, against 0.725 and 0.720
+  us at 62 kohm. At 150 kohm the nominal wake at ss took 0.729 us.
+- Wake. Through HOLD, CH, not Y, is tied to X, and VCMR to VCM; through
+  RST, Y is tied to H. The proportional answer to the replica's error then
+  stands on Y when HOLD falls and VCMR takes it at once. With CH held at Y
+  it lagged 50 mV behind Y and cancelled that step (a sample with a
+  replica error of -14 mV: 0.857 us against 0.615 us). Without the two
+  other switches the sink on CH during RST drew its current through RZ,
+  held Y 0.5 V above X, and stage 2 put VCMR up to 88 mV above VCM, which
+  the I2 precharge followed (another sample: 0.937 us against 0.730 us).
+
+These steps were taken in scratch copies of the wake runs (build/scratch,
+23 December 2026). The servo's devices in their new order draw new
+mismatch samples, so the samples below are parts of the new circuit, not
+the parts of the same number before. The table gives the runs of the
+circuit as it now stands (signoff sim, build/signoff/f-wake-*), beside
+those of the circuit before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at ss
+     - Before, us
+     - Now, us
+   * - 24 samples, bench conditions, slowest
+     - 1.886 (2 of 24 over 1 us)
+     - 0.953
+   * - 24 samples, 0.35 V input, EN after a falling edge, slowest
+     - 1.803 (3 of 24 over 1 us)
+     - 0.888
+   * - replica offset -25 / +35 mV
+     - 0.919 / 1.193
+     - 0.718 / 0.800
+   * - the same with the input
+     - 1.155 / 0.963
+     - 0.749 / 0.830
+   * - replica offset +83.4 / -83.4 mV
+     - 0.870 / 0.864
+     - 0.794 / 0.787
+   * - nominal, worst of -40, 27 and 85 C
+     - 0.627
+     - 0.627
+
+The nominal wake is at most 0.627 us over tt, ss and ff at the three
+temperatures, and two samples each wake in 0.524 and 0.625 us at tt and
+0.560 and 0.545 us at ff. The servo's second stage is unchanged, and at
+ss VCMR reaches 33 mV above and 42 mV below VCM (servo-range-ss). The
+sampling caps load I2 in P2. In design runs of settle2 at ss with RZ at
+84 kohm, the c error at -40, 27 and 85 C moved from 0.691, 0.629 and
+0.658% (build/signoff/old-settle2-ss, in a copy of the earlier commit) to
+0.695, 0.640 and 0.699% without the two wake switches and 0.714, 0.658 and
+0.695% with them, a row that is out of reach; a dc run at ff without the
+wake switches, which are off while converting, left the I2 common mode
+3.93 mV from the taps' mid-point (cm_gap, 4.87 mV in CI19), since the
+servo now holds the I2 common mode at the strobe rather than its cycle
+mean. The folders of those two runs were removed before the final runs;
+CI20 gives both figures on the circuit as it stands.

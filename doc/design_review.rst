@@ -413,3 +413,8 @@ it. All three are listed in signoff/pending until then.
      - high
      - Hold switch that conducts at ss, stronger I2 precharge switches, HOLD three edges, CH 2.4 pF (design note 45).
      - make wake-mismatch; row wake_mismatch.
+   * - D15
+     - On 24 ss mismatch samples two woke in 1.61 and 1.89 us, three more with an input.
+     - high
+     - Servo samples CM2 and the mid-point on switched capacitors; proportional and integral loop, its answer formed in HOLD (design note 46).
+     - make wake-mismatch; rows wake_offset and wake_offset_input.

@@ -3,59 +3,104 @@
 * ------------------------------------------------------------------
 * The switched-capacitor CMFB of the second integrator sets its output
 * common mode to VCMR plus the error of the 1/28 replica that makes VBC,
-* one for one. Under mismatch that error reached 30 mV at ss, and the
-* two-pair flash latches move their outer thresholds by 0.6 to 0.8 mV for
-* each mV of gap between I2 and the taps. This servo compares the I2
-* common mode with the taps' mid-point and moves the CMFB's reference VCMR
-* until the two agree, so that only the offset of its own input pairs is
-* left. It holds the cycle mean of the I2 common mode at the mid-point;
-* the CMFB's share ripple, 4 to 5 mV higher in P1 than in P2, puts the
-* strobe, at the end of P2, a few mV below that mean. It is held at its
-* balance through the wake (below), while the CMFB itself brings the
-* common mode in, and then removes the replica's offset over some cycles.
+* one for one. Under mismatch that error has a sigma of 20.9 mV at ss, and
+* the two-pair flash latches move their outer thresholds by 0.6 to 0.8 mV
+* for each mV of gap between I2 and the taps. This servo compares the I2
+* common mode at the end of P2, where the flash strobes, with the taps'
+* mid-point, and moves the CMFB's reference VCMR until the two agree, so
+* that only the offset of its own stage 1 is left.
 *
-* Stage 1 is a differential-difference transconductor into CH: each input
-* pair compares one output of the integrator with the mid-point, so the
-* two pairs' currents cancel for the differential signal and add for the
-* common mode. Stage 2 turns the held voltage into a current through R0,
-* so VCMR = VCM + R0 * I2; it is the stage that feeds the CMFB's refresh
-* charge, so CH carries no load current and the loop has no static error
-* beyond the offset of stage 1 (its pairs and mirror).
-.subckt cmservo VDDA VDDD VSS IB PDB CK RST RSTB INP INN TAPM VCM VCMR
+* Sense: two switched-capacitor samplers alike. In P2 one pair of caps
+* tracks I2P and I2N and the other pair the mid-point; in P1 each pair is
+* shorted onto its node, CMS (the I2 common mode at the end of P2) or RMS
+* (the mid-point). The differential swing of I2 never reaches a gate, and
+* the switch charge of the two samplers cancels in CMS - RMS. Input pairs
+* on each I2 output, at about 0.14 V of overdrive at ss -40 C, were
+* steered fully by about 0.19 V, against up to 0.23 V a side of I2 with no
+* input, and the common mode that they reported moved with the I2 pattern
+* (Sevdel design notes, section 46).
+*
+* Stage 1 is a transconductor from CMS - RMS into Y, which carries CY and,
+* behind RZ, CH: a proportional and integral loop. Stage 2 turns Y - X
+* into a current through R0, so VCMR = VCM + R0 * I2; it feeds the CMFB's
+* refresh charge, so CH carries no load current and the loop has no
+* static error beyond the offset and finite gain of stage 1.
+.subckt cmservo VDDA VDDD VSS IB PDB CK CKB P2 P2B RST RSTB INP INN TAPM VCM VCMR
 
 * ---------------------------------------------------------------- mid-point filter
-* Keeps the input pairs' gate kick off the string tap that the flash uses.
+* Keeps the sampler's kick off the string tap that the flash uses.
 XRF   TAPM  REF   VSS sky130_fd_pr__res_high_po w=0.35 l=100   $ about 95 kohm
 XCF   REF   VSS   sky130_fd_pr__cap_mim_m3_1 w=12 l=12         $ 0.29 pF, 27 ns with XRF
 
+* ---------------------------------------------------------------- samplers
+* The caps load each I2 output in P2 only; at 30 fF the c error of
+* settle2 at ss -40 C rose from 0.691% to 0.697%. The stage-1 gates on
+* CMS are light beside them, so CMS takes nearly all of each sample in P1
+* and the sampler adds no lag beyond the half cycle. The switches are the
+* smallest lvt NMOS and PMOS at one width, so that their gate charges
+* nearly cancel near 0.9 V: at ss -40 C CMS and RMS read within 2 mV of
+* their inputs, against 55 mV low with the NMOS twice as wide and 20 mV
+* high with the PMOS twice as wide.
+XSPN  INP   P2    SMP   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ tracks I2P in P2
+XSPP  INP   P2B   SMP   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSNN  INN   P2    SMN   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ tracks I2N in P2
+XSNP  INN   P2B   SMN   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCSP  SMP   VSS   sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9       $ 30 fF
+XCSN  SMN   VSS   sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9       $ 30 fF
+XAPN  SMP   CK    CMS   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ shares onto CMS in P1
+XAPP  SMP   CKB   CMS   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XANN  SMN   CK    CMS   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XANP  SMN   CKB   CMS   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The mid-point's sampler, the same in every device
+XRPN  REF   P2    SRP   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRPP  REF   P2B   SRP   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRNN  REF   P2    SRN   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRNP  REF   P2B   SRN   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCRP  SRP   VSS   sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+XCRN  SRN   VSS   sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+XBPN  SRP   CK    RMS   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBPP  SRP   CKB   RMS   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBNN  SRN   CK    RMS   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBNP  SRN   CKB   RMS   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * ---------------------------------------------------------------- stage 1
-* The I2 outputs swing +/-0.125 V about the mid-point a side, so the pairs
-* run in strong inversion (Vov about 0.2 V) and stay linear over it; a
-* saturated pair would let its tail's mismatch set the common mode. Long
-* lvt gates for matching and for headroom at 1.62 V and -40 C.
+* Two pairs, each CMS against RMS, on the tails and mirror of the earlier
+* differential-difference stage. CMS and RMS stay within tens of mV of
+* each other, so the pairs never leave their linear range. Long lvt gates
+* for matching and for headroom at 1.62 V and -40 C.
 XMT1  T1    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.84 ps=2.84 $ 4 uA from the 10 uA diode of the stage-2 OTA
-XM1A  Y     INP   T1    VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=4    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ offset sigma about 1.8 mV (24 seeds); 3 x 6 um cost c 0.03% more at ss in settle2
-XM1B  X     REF   T1    VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=4    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches XM1A
+XM1A  Y     CMS   T1    VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2     ad=0.29  as=0.29  pd=2.58 ps=2.58 $ 2 um2 of gate keeps CMS light against the 30 fF caps; at L=4 the wake with the replica offset at +35 mV and an input took 0.885 us against 0.830 us
+XM1B  X     RMS   T1    VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2     ad=0.29  as=0.29  pd=2.58 ps=2.58 $ matches XM1A
 XMT2  T2    IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.84 ps=2.84 $ matches XMT1
-XM2A  Y     INN   T2    VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=4    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches XM1A
-XM2B  X     REF   T2    VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=4    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches XM1A
+XM2A  Y     CMS   T2    VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2     ad=0.29  as=0.29  pd=2.58 ps=2.58 $ matches XM1A
+XM2B  X     RMS   T2    VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2     ad=0.29  as=0.29  pd=2.58 ps=2.58 $ matches XM1A
 XMPX  X     X     VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ lvt: pfet_01v8 needs 1.2 V at ss -40 C; X about 0.67 V there
 XMPY  Y     X     VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ matches XMPX
-XCH   Y     VSS   sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6     $ 2.4 pF, sets the loop's unity gain: 3.2 pF was too slow at ss, 1.6 pF rang
+* Proportional and integral: the stage-1 current through RZ is the
+* proportional part, its charge on CH the integral. RZ * CH = 0.1 us sits
+* near the CMFB's own lag (0.6 of an error left each cycle, about
+* 0.12 us). At 84 kohm the proportional step also answered the CMFB's own
+* transient after RST and overshot: two of 48 ss samples woke in 0.946
+* and 0.980 us, against 0.725 and 0.720 us at 62 kohm; at 150 kohm the
+* nominal wake at ss took 0.729 us against 0.627 us.
+XRZ   Y     H     VSS sky130_fd_pr__res_high_po w=0.35 l=62    $ about 62 kohm
+XCH   H     VSS   sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3     $ 1.6 pF
+XCY   Y     VSS   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8     $ 0.5 pF, smooths the once-a-cycle steps of CMS before stage 2
 
-* Wake: while HOLD is high, Y is tied to X, where both stages are
-* balanced and VCMR sits at VCM. HOLD rises with RST and falls three P1
-* edges after it (about 0.53 us after EN at ss), once the CMFB has brought
-* the I2 common mode in from its precharge level: integrating that
-* transient winds the servo up, and six edges left it too little of the
-* microsecond. In power-down the tails are off, HOLD is low and Y keeps
-* its charge: CH is not moved, so entering power-down draws no charge from
-* VDDA (pulling it to VDDA showed as 4.5 uA in the power-down window of the
-* wake bench, and Y held at VSS drew 21 uA through the input pairs).
-* During RST a weak sink pulls Y and X below their balance wherever Y
-* drifted to, and in the rest of HOLD the mirror brings them up to it with
-* a time constant near 0.1 us; left to the 8 uA of the tails, CH came down
-* from VDDA too late and the wake at ss took 1.81 us.
+* ---------------------------------------------------------------- wake
+* While HOLD is high, CH is tied to X, the balance of stage 1, and VCMR
+* to VCM. The CMFB brings the I2 common mode in from its precharge level
+* to VCM plus the replica's error, and Y comes to stand RZ times the
+* stage-1 current away from X: the proportional answer to that error.
+* HOLD falls three P1 edges after RST (about 0.53 us after EN at ss);
+* VCMR then takes the answer at once and the integral on CH removes the
+* rest. Held at Y instead of at H, CH lagged 50 mV
+* behind Y when HOLD fell and cancelled the proportional step (sample 1 at
+* ss, whose replica error is -14 mV, took 0.857 us against 0.615 us). In
+* power-down the tails are off, HOLD is low and CH keeps its charge, so
+* entering power-down draws no charge from VDDA. During RST a weak sink
+* pulls CH below the balance wherever it drifted to, and in the rest of
+* HOLD the mirror brings it up with a time constant near 0.1 us.
 * The count is a register of three gdffr on one pair of clock inverters,
 * reset by RST; HOLD = not H3 and not PD.
 XHCN  CK   hckn VDDD VSS ginv
@@ -66,8 +111,18 @@ XH3   H2   H3 RST CK hckn hckp VDDD VSS gdffr
 XHP   PDB  hpd  VDDD VSS ginv
 XHA   H3   hpd  HOLD VDDD VSS gnor2
 XHI   HOLD HOLDB VDDD VSS ginv
-XSHN  Y     HOLD  X     VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ lvt: a 0.42 um standard-Vt NMOS barely conducted at 0.55 V at ss -40 C and left Y 0.12 V below X
-XSHP  Y     HOLDB X     VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ passes X near 1.1 V at ff
+XSHN  H     HOLD  X     VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ lvt: a 0.42 um standard-Vt NMOS barely conducted at 0.55 V at ss -40 C
+XSHP  H     HOLDB X     VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ passes X near 1.1 V at ff
+* Y to H through RST, so that the sink's current does not flow in RZ:
+* through RZ it held Y 0.5 V above X during RST, stage 2 put VCMR up to
+* 88 mV above VCM, and the I2 precharge followed it.
+XSZN  Y     RST   H     VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XSZP  Y     RSTB  H     VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* VCMR to VCM through HOLD, so that the I2 precharge and the CMFB see VCM
+* while the proportional answer forms on Y, and VCMR takes it at once when
+* HOLD falls.
+XSVN  VCMR  HOLD  VCM   VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XSVP  VCMR  HOLDB VCM   VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- stage 2
 * Stage 2 compares Y with X, so the loop settles with the two drains of
@@ -78,7 +133,7 @@ XSHP  Y     HOLDB X     VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  
 * current in XM3A and in its mirror, so VCMR falls: negative feedback.
 XMB3  VB3   IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 uA for the PMOS tail
 XMPD  VB3   VB3   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ diode
-XMT3  T3    VB3   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 8 uA at tt: +/-8 uA through R0 covers +/-90 mV; at ss, where X sits near 0.6 V, it leaves about +23 mV (signoff/pending)
+XMT3  T3    VB3   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 8 uA at tt: +/-8 uA through R0 covers +/-90 mV; at ss, where X sits near 0.68 V, VCMR reaches -42 to +33 mV (signoff/pending)
 XM3A  Z     Y     T3    VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ offset is inside the loop
 XM3B  VCMR  X     T3    VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches XM3A
 XMNZ  Z     Z     VSS   VSS  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58 ps=8.58 $ mirror
@@ -87,7 +142,7 @@ XR0   VCMR  VCM   VSS sky130_fd_pr__res_high_po w=0.35 l=11    $ about 11 kohm: 
 XCR   VCMR  VSS   sky130_fd_pr__cap_mim_m3_1 w=20 l=20         $ 0.8 pF, takes the refresh charge; 9 ns with R0
 
 * ---------------------------------------------------------------- power-down
-XRY   Y     RST   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 10 uA: takes CH 0.9 V down within RST
+XRY   H     RST   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 10 uA: takes CH 0.9 V down within RST
 XDB   VB3   PDB   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ PMOS tail off
 
 .ends cmservo

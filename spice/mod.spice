@@ -35,7 +35,7 @@ xdac3 VDDD VSS T1 T2 T3 T4 T5 T6 T7 p1d p2d tap0 tap4 tap8 tap12 tap16 tap20 tap
 * the CMFB reference of stage 2, servoed so that the I2 common mode sits at
 * the taps' mid-point whatever the replica's mismatch; last in the core so
 * that its mismatch draws follow every other block's
-xsrv  VDDA VDDD VSS IB2 pdb p1 rst rstb i2p i2n tap14 VCM vcmr cmservo
+xsrv  VDDA VDDD VSS IB2 pdb p1 p1b p2 p2b rst rstb i2p i2n tap14 VCM vcmr cmservo
 
 * ---------------------------------------------------------------- wiring estimates
 cwi1p i1p VSS 20f

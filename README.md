@@ -64,8 +64,8 @@ the temperatures and the mismatch samples that the row names.
 | Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI19 |
 | Wake-up from EN | <= 1 us | 0.627 us (EN 5 ns after a rising CLK edge, no input), also the worst over -40, 27 and 85 C at each corner; the figure holds for this EN phase and these sources and is not a bound | ss -40 C | extracted core | CI19; wake-nominal |
 | Wake-up, stretch | <= 0.5 us | 0.627 us (missed, stretch; conditions as above) | ss -40 C | extracted core | CI19 |
-| Wake-up under mismatch, 2 samples at ss | <= 1 us | **fails under mismatch at ss**: the two CI samples wake in 0.976 and 0.741 us, but 2 of the 24 samples of make wake-mismatch miss, the worst at 1.886 us (sample 10), and 3 of 24 miss with a 0.35 V input and EN after a falling CLK edge, the worst at 1.803 us | ss sample 10 | extracted core | wake-mismatch-24 |
-| Wake-up with the stage-2 replica offset at -25 and +35 mV | <= 1 us | **fails at ss**: 1.193 us at +35 mV; 1.155 us at -25 mV with a 0.35 V input and EN after a falling CLK edge | ss | extracted core | wake-offset-rows |
+| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.554 and 0.736 us in the two samples of row wake_mismatch; the worst of the 24 samples of make wake-mismatch is 0.953 us (sample 14), and 0.888 us with a 0.35 V input and EN after a falling CLK edge (sample 12) | ss sample 14 | extracted core | wake-mismatch-24 |
+| Wake-up with the stage-2 replica offset at -25 and +35 mV | <= 1 us | 0.800 us at +35 mV; 0.830 us at +35 mV with a 0.35 V input and EN after a falling CLK edge | ss | extracted core | wake-offset-rows |
 | Output common modes from VCM during RST (printed) | | 488 mV (I1; I2 at most 122 mV) | ss 27 C, I1 | extracted core | wake-nominal |
 | Supply power | <= 5 mW | 3.73 mW | tt | extracted core | CI19 |
 | Power-down current | <= 5 uA | 2.19 uA | ff | extracted core | CI19 |
@@ -86,10 +86,10 @@ The runs are listed below.
 | CI15 | fresh-clone .ci/run of commit 817d7dd, 21 December 2026, 23:17 UTC to 01:15 UTC on 22 December, 117.5 minutes and 892 CPU-minutes on a slow evening of the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS; the core's last niced settle runs were reniced by hand 55 s before the last of them ended, near the 100-minute limit they then had (doc/timing.rst, section 13) |
 | CI14 | fresh-clone .ci/run of commit bbbb728, the same circuit, 21 December 2026, 21:53 to 23:10 UTC, 76.8 minutes and 559 CPU-minutes, exit 2: signoff/sevdel.toml failed on the flow bench alone, which make -j3 had broken (Sevdel design notes, section 42); every figure equals CI15's |
 | CI11 | fresh-clone .ci/run of commit 619bb2a, the same circuit, 21 December 2026, 12:12 to 13:57 UTC, 105 minutes on an earlier 8-core Intel machine, exit 2 on two faults since fixed; every figure equals CI15's (doc/timing.rst, section 11) |
-| wake-nominal | signoff sim signoff/sevdel.toml wake at tt, ss and ff, each at -40, 27 and 85 C, on this circuit, 23 December 2026 (build/signoff/y3-wake-temps): 0.627 us at most, at ss and -40 C |
-| wake-mismatch-24 | make wake-mismatch (signoff sim signoff/mismatch.toml wake at ss, 24 samples, in the bench's conditions and with --at vdiff=0.35 --at en_half=1) on this circuit, 23 December 2026 (build/signoff/p1-wake-mm24, p1-wake-mm24-in): over 1 us in samples 10 and 15 (1.886, 1.611 us), and with the input in samples 6, 10 and 12 (1.083, 1.803, 1.286 us) (Sevdel design notes, section 46) |
-| wake-offset-rows | signoff sim signoff/sevdel.toml wake at ss with --at replica_offset=-0.025,0.035, in the bench's conditions and with --at vdiff=0.35 --at en_half=1, on this circuit, 23 December 2026 (build/signoff/p1-wake-off0, p1-wake-off): 0.919 and 1.193 us, and 1.155 and 0.963 us with the input |
-| wake tt, ff, wake-offset | signoff sim signoff/sevdel.toml wake at tt and ff with two samples, and at ss with the replica offset at four sigma either way (make wake-offset), on this circuit, 23 December 2026 (build/signoff/y3-wake-ttff-mm, y3-wake-offset): 0.803 and 0.627 us at tt, 0.713 and 0.545 us at ff, 0.870 and 0.864 us at ss (Sevdel block benches at crossed corners, section 7) |
+| wake-nominal | signoff sim signoff/sevdel.toml wake at tt, ss and ff, each at -40, 27 and 85 C, on this circuit, 23 December 2026 (build/signoff/f-wake-temps): 0.627 us at most, at ss and -40 C |
+| wake-mismatch-24 | make wake-mismatch (signoff sim signoff/mismatch.toml wake at ss, 24 samples, in the bench's conditions and with --at vdiff=0.35 --at en_half=1) on this circuit, 23 December 2026 (build/signoff/f-wake-mm24, f-wake-mm24-in): every sample within 1 us, the worst 0.953 and 0.888 us; on the circuit before, 2 and 3 of 24 over 1 us, the worst 1.886 us (Sevdel design notes, section 46) |
+| wake-offset-rows | rows wake_offset and wake_offset_input in the same runs: 0.718 and 0.800 us at -25 and +35 mV, 0.749 and 0.830 us with the input; on the circuit before 0.919, 1.193, 1.155 and 0.963 us |
+| wake tt, ff, wake-offset | signoff sim signoff/sevdel.toml wake at tt and ff with two samples, and at ss with the replica offset at four sigma either way (make wake-offset), on this circuit, 23 December 2026 (build/signoff/f-wake-ttff-mm, f-wake-offset): 0.524 and 0.625 us at tt, 0.560 and 0.545 us at ff, 0.794 and 0.787 us at ss (Sevdel block benches at crossed corners, section 7) |
 | dc-mismatch tt, ff | make dc-mismatch CORNER=tt and ff on this circuit, 21 December 2026, 17:48 to 18:59 UTC (build/signoff/dc-mismatch-tt, dc-mismatch-ff): stage2_errors 0 in all four samples, worst wrong flash decision 13.9 mV (Sevdel block benches at crossed corners, section 6) |
 | prof-ss, mm-wake | signoff sim signoff/sevdel.toml dc at ss alone (33.8 minutes) and signoff sim signoff/mismatch.toml wake at ss with two samples, on this circuit, 21 December 2026 (doc/timing.rst, section 13) |
 | servo attempt 3 | signoff sim wake at ss (nominal, two samples, four-sigma replica offset), tt and ff with the third servo, not kept (Sevdel design notes, section 41; build/signoff/hA-wake-*) |

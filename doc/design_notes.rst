@@ -1064,4 +1064,9 @@ wake switches, which are off while converting, left the I2 common mode
 3.93 mV from the taps' mid-point (cm_gap, 4.87 mV in CI19), since the
 servo now holds the I2 common mode at the strobe rather than its cycle
 mean. The folders of those two runs were removed before the final runs;
-CI20 gives both figures on the circuit as it stands.
+On the circuit as it stands the fresh-clone run CI20 gives a c error of
+0.712, 0.657 and 0.689% at ss and -40, 27 and 85 C, and the I2 common
+mode 0.99, 2.98 and 1.42 mV from the taps' mid-point at tt, ss and ff.
+In the same run the sine record at tt gave 50.08 dB against 58.67 dB in
+CI19 and 51.74 dB in CI18, 0.08 dB inside its row; the fall was not
+traced.

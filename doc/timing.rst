@@ -1125,3 +1125,47 @@ about 5 minutes a sample here against 10 to 15 minutes there. The same
 work took 77 to 118 minutes on the family-23 machine, and the project's CI run of 4a9c00d ended one second inside
 CI's limit, so the run time on a slower runner stays open (signoff/pending,
 ci-time).
+
+17 The sampled servo
+====================
+
+The servo of Sevdel design notes, section 46, adds 20 transistors and
+four capacitors (its samplers and wake switches), and signoff/mismatch.toml runs four more
+wake runs for rows wake_offset and wake_offset_input. The fresh-clone
+.ci/run of commit 7dd1ced (CI20; 23 December 2026, 11:58:03 to 12:33:32
+UTC, empty HOME, CI=true, nothing else running) took 35.5 minutes and
+270 CPU-minutes (16068 s user and 119 s system time) on the same machine
+as CI19, and exited 0: signoff/sevdel.toml ended SIGNOFF OPEN, and
+signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS. The table lists
+the whole-modulator runs, from the first to the last file that each
+wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CI19
+     - CI20
+   * - dc at ff
+     - 29.8 min
+     - 32.0 min
+   * - dc at tt
+     - 29.5 min
+     - 33.0 min
+   * - sine at tt
+     - 30.1 min
+     - 33.1 min
+   * - dc at ss
+     - 32.7 min
+     - 34.7 min
+   * - dc at ss, sample 1 (signoff/mismatch.toml)
+     - 32.4 min
+     - 35.1 min
+   * - dc at ss, sample 2 (signoff/mismatch.toml)
+     - 31.5 min
+     - 35.2 min
+
+The run stays inside the 60-minute target on this machine; on the
+family-23 machine and the project's CI runner it stays open
+(signoff/pending, ci-time).
+

@@ -44,41 +44,42 @@ the temperatures and the mismatch samples that the row names.
 | Row | Limit | Result | Worst at | Source | Run |
 | --- | --- | --- | --- | --- | --- |
 | SNDR at -6 dBFS, 4096 cycles | >= 56 dB | not built | | model | |
-| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.035% | ss | extracted core | CI19 |
-| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 58.67 dB (51.74 dB in CI18, before the wired int1 and the servo of design note 45; the rise is not traced to either) | tt | extracted core | CI19 |
-| First-integrator settling to 0.5% of the settled value | <= 25 ns | 22.313 ns (whole part); 22.312 ns (int1 alone) | ss 85 C | extracted core | CI19 |
-| OTA DC gain, at OTA1's 15 uA | >= 60 dB | 64.08 dB | ss 85 C | extracted | CI19 |
-| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 73.13 deg | tt -40 C | extracted | CI19 |
-| OTA common-mode loop phase margin | >= 45 deg | 82.50 deg | ff -40 C | extracted | CI19 |
-| Core DRC (KLayout and Magic), LVS | 0, match | 0, match | int1, ota, cmfb, int1_sc | extracted | CI19 |
-| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 4.1 mV) | ss | extracted core | CI19 |
-| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 22.9 mV, 9.4 mV rms) | ss sample 1 | extracted core | CI19 |
-| 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic | CI19 |
-| Stage-2 coefficient c | <= 0.5% | 0.69% (out of reach, three attempts) | ss -40 C | extracted core | CI19 |
-| I2 common mode against the taps' mid-point | <= 5 mV | 4.87 mV | ff | extracted core | CI19 |
-| Strobe after the P2D fall | >= 0.2 ns | 0.606 ns | ff 27 C | extracted core | CI19 |
-| Shortest P1 or P2 pulse | >= 20 ns | 26.95 ns | ss | extracted core | CI19 |
-| Latch offset sigma, 30 samples | <= 15 mV | 9.28 mV (8.76 ss, 9.39 ff) | tt | schematic | CI19 |
-| Flash static error, rms, 3 samples | <= 15 mV | 13.88 mV | tt sample 2 | schematic | CI19 |
-| String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic | CI19 |
-| Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI19 |
-| Wake-up from EN | <= 1 us | 0.627 us (EN 5 ns after a rising CLK edge, no input), also the worst over -40, 27 and 85 C at each corner; the figure holds for this EN phase and these sources and is not a bound | ss -40 C | extracted core | CI19; wake-nominal |
-| Wake-up, stretch | <= 0.5 us | 0.627 us (missed, stretch; conditions as above) | ss -40 C | extracted core | CI19 |
-| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.554 and 0.736 us in the two samples of row wake_mismatch; the worst of the 24 samples of make wake-mismatch is 0.953 us (sample 14), and 0.888 us with a 0.35 V input and EN after a falling CLK edge (sample 12) | ss sample 14 | extracted core | wake-mismatch-24 |
-| Wake-up with the stage-2 replica offset at -25 and +35 mV | <= 1 us | 0.800 us at +35 mV; 0.830 us at +35 mV with a 0.35 V input and EN after a falling CLK edge | ss | extracted core | wake-offset-rows |
+| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.035% | ss | extracted core | CI20 |
+| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 50.08 dB (58.67 dB in CI19 and 51.74 dB in CI18; the fall since CI19 came with the sampled servo of design note 46 and is not traced) | tt | extracted core | CI20 |
+| First-integrator settling to 0.5% of the settled value | <= 25 ns | 22.317 ns (whole part); 22.341 ns (int1 alone) | ss 85 C | extracted core | CI20 |
+| OTA DC gain, at OTA1's 15 uA | >= 60 dB | 64.08 dB | ss 85 C | extracted | CI20 |
+| OTA phase margin, worst of P2, P1, hold | >= 60 deg | 73.13 deg | tt -40 C | extracted | CI20 |
+| OTA common-mode loop phase margin | >= 45 deg | 82.50 deg | ff -40 C | extracted | CI20 |
+| Core DRC (KLayout and Magic), LVS | 0, match | 0, match | int1, ota, cmfb, int1_sc | extracted | CI20 |
+| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 6.7 mV) | tt | extracted core | CI20 |
+| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 22.97 mV, 11.08 mV rms) | ss sample 1 | extracted core | CI20 |
+| 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic | CI20 |
+| Stage-2 coefficient c | <= 0.5% | 0.71% (out of reach, three attempts) | ss -40 C | extracted core | CI20 |
+| I2 common mode against the taps' mid-point | <= 5 mV | 2.98 mV (4.87 mV at ff in CI19) | ss | extracted core | CI20 |
+| Strobe after the P2D fall | >= 0.2 ns | 0.606 ns | ff 27 C | extracted core | CI20 |
+| Shortest P1 or P2 pulse | >= 20 ns | 26.98 ns | ss | extracted core | CI20 |
+| Latch offset sigma, 30 samples | <= 15 mV | 9.28 mV (8.76 ss, 9.39 ff) | tt | schematic | CI20 |
+| Flash static error, rms, 3 samples | <= 15 mV | 13.88 mV | tt sample 2 | schematic | CI20 |
+| String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic | CI20 |
+| Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI20 |
+| Wake-up from EN | <= 1 us | 0.627 us (EN 5 ns after a rising CLK edge, no input), also the worst over -40, 27 and 85 C at each corner; the figure holds for this EN phase and these sources and is not a bound | ss -40 C | extracted core | CI20; wake-nominal |
+| Wake-up, stretch | <= 0.5 us | 0.627 us (missed, stretch; conditions as above) | ss -40 C | extracted core | CI20 |
+| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.554 and 0.736 us in the two samples of row wake_mismatch; the worst of the 24 samples of make wake-mismatch is 0.953 us (sample 14), and 0.888 us with a 0.35 V input and EN after a falling CLK edge (sample 12) | ss sample 14 | extracted core | CI20; wake-mismatch-24 |
+| Wake-up with the stage-2 replica offset at -25 and +35 mV | <= 1 us | 0.800 us at +35 mV; 0.830 us at +35 mV with a 0.35 V input and EN after a falling CLK edge | ss | extracted core | CI20; wake-offset-rows |
 | Output common modes from VCM during RST (printed) | | 488 mV (I1; I2 at most 122 mV) | ss 27 C, I1 | extracted core | wake-nominal |
-| Supply power | <= 5 mW | 3.73 mW | tt | extracted core | CI19 |
-| Power-down current | <= 5 uA | 2.19 uA | ff | extracted core | CI19 |
-| Bias start-up after a supply ramp | <= 1 us | 0.0087 us | ss -40 C | schematic | CI19 |
-| OTA gain over a 0.25 V swing, project row, CMC held by a fixed source | >= 60 dB | 60.56 dB with CMC held fixed; with the CMFB holding the common mode it fails at ss 85 C | ss 85 C | extracted core | CI19 |
-| Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic | CI19 |
-| Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic | CI19 |
-| Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic | CI19 |
+| Supply power | <= 5 mW | 3.73 mW | tt | extracted core | CI20 |
+| Power-down current | <= 5 uA | 2.29 uA | ff | extracted core | CI20 |
+| Bias start-up after a supply ramp | <= 1 us | 0.0087 us | ss -40 C | schematic | CI20 |
+| OTA gain over a 0.25 V swing, project row, CMC held by a fixed source | >= 60 dB | 60.56 dB with CMC held fixed; with the CMFB holding the common mode it fails at ss 85 C | ss 85 C | extracted core | CI20 |
+| Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic | CI20 |
+| Flow of cancel.sv: DRC and antenna violations | 0 | 0 | sky130hd | logic | CI20 |
+| Flow setup and hold slack, 5% derate | >= 0 ns | 33.40 / 0.152 ns | slow / fast | logic | CI20 |
 
 The runs are listed below.
 
 | Run | What it is |
 | --- | --- |
+| CI20 | fresh-clone .ci/run of commit 7dd1ced, 23 December 2026, 11:58 to 12:34 UTC, 35.5 minutes and 270 CPU-minutes on the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS, unattended; the first CI run of the sampled servo of design note 46 (doc/timing.rst, section 17) |
 | CI19 | fresh-clone .ci/run of commit bb56b9c, 23 December 2026, 05:45 to 06:19 UTC, 33.1 minutes and 248 CPU-minutes on the 8-core machine (an AMD EPYC of a later family than that of CI14 to CI18), exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS, unattended; the first CI run of the whole part on the wired int1 and of the servo of design note 45 (doc/timing.rst, section 16) |
 | CI18 | fresh-clone .ci/run of commit 1442d06, 22 December 2026, 22:42 UTC to 00:16 UTC on 23 December, 94.0 minutes and 694 CPU-minutes on the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS, unattended; every figure of the whole part equals CI16's, and signoff/core.toml judges the wired int1 (doc/timing.rst, section 15) |
 | CI17 | fresh-clone .ci/run of commit f4ce131, 22 December 2026, 21:10 to 22:33 UTC, 83.1 minutes and 602 CPU-minutes, exit 2: signoff/core.toml failed on its planted layout fault alone, whose build layout/int1.py then refused (Sevdel design notes, section 44); every figure equals CI18's |

@@ -95,8 +95,8 @@ XCY   Y     VSS   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8     $ 0.5 pF, smooths
 * HOLD falls three P1 edges after RST (about 0.53 us after EN at ss);
 * VCMR then takes the answer at once and the integral on CH removes the
 * rest. Held at Y instead of at H, CH lagged 50 mV
-* behind Y when HOLD fell and cancelled the proportional step (sample 1 at
-* ss, whose replica error is -14 mV, took 0.857 us against 0.615 us). In
+* behind Y when HOLD fell and cancelled the proportional step (a part at
+* ss whose replica error is -14 mV took 0.857 us against 0.615 us). In
 * power-down the tails are off, HOLD is low and CH keeps its charge, so
 * entering power-down draws no charge from VDDA. During RST a weak sink
 * pulls CH below the balance wherever it drifted to, and in the rest of

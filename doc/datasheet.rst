@@ -114,7 +114,8 @@ after EN, and the replica and the VBC buffer only after them, so during
 RST the outputs of int1 rise 0.28 to 0.49 V above VCM against the RST
 switches, and those of int2 up to 0.12 V (0.15 V in the ss mismatch
 samples). The output switches of int2_sc (16 um lvt PMOS) bring I2 back
-within 26 mV of VCM before RST falls at ss. Those of the drawn int1 leave
+within 26 mV of VCM before RST falls in the eight ss samples of design
+note 45. Those of the drawn int1 leave
 I1 up to 0.25 V above VCM then, and the CMFB walks it in after RST falls
 (design notes 35 and 45, open in signoff/pending).
 
@@ -124,11 +125,12 @@ strobes, and TAP14, the mid-point of the flash taps, on two alike pairs
 of 30 fF capacitors, and moves VCMR until the two agree, so the flash
 thresholds do not move with the offset of the OTA's replica and VBC
 buffer. No input device sees the differential swing of I2. The loop is
-proportional and integral, on 84 kohm and 1.6 pF. From EN until three P1
+proportional and integral, on 62 kohm and 1.6 pF. From EN until three P1
 edges after RST falls, about 0.53 us after EN at ss, the integrating
-capacitor is held at the balance of the servo's first stage, so VCMR
-follows only the proportional answer while the CMFB brings the I2 common
-mode in from its precharge level; the integral then removes the rest. At
+capacitor is held at the balance of the servo's first stage and VCMR at
+VCM, while the CMFB brings the I2 common mode in from its precharge level
+and the proportional answer to the replica's error forms; VCMR takes that
+answer when HOLD falls, and the integral then removes the rest. At
 ss the servo's second stage reaches only about -42 to +33 mV of VCMR
 (signoff/pending).
 

@@ -33,8 +33,8 @@ XRF   TAPM  REF   VSS sky130_fd_pr__res_high_po w=0.35 l=100   $ about 95 kohm
 XCF   REF   VSS   sky130_fd_pr__cap_mim_m3_1 w=12 l=12         $ 0.29 pF, 27 ns with XRF
 
 * ---------------------------------------------------------------- samplers
-* The caps load each I2 output in P2 only; at 30 fF the c error of
-* settle2 at ss -40 C rose from 0.691% to 0.697%. The stage-1 gates on
+* The caps load each I2 output in P2 only; with them the c error of
+* settle2 at ss -40 C is 0.712% (CI20) against 0.691%. The stage-1 gates on
 * CMS are light beside them, so CMS takes nearly all of each sample in P1
 * and the sampler adds no lag beyond the half cycle. The switches are the
 * smallest lvt NMOS and PMOS at one width, so that their gate charges

@@ -24,6 +24,13 @@ Sevdel wake-up from power-down, converting power and power-down current
 .param replica_offset = 0
 .csparam replica_offset = {replica_offset}
 
+* servo_tail (V) lowers the threshold of XMB3 in cmservo, the mirror that
+* sets the tail current of the servo's second stage, by that much: a part
+* whose second stage has more current and more gain than nominal
+* (--at servo_tail=0.04). CI's locked rows leave it at zero.
+.param servo_tail = 0
+.csparam servo_tail = {servo_tail}
+
 * vdiff (V) sets a differential DC input about 0.9 V, within the 1 Vpp
 * full scale: the wake with the integrators swinging (--at vdiff=0.35).
 * CI's locked rows leave it at zero.
@@ -82,6 +89,10 @@ save v(xmod.vcmr)
 if replica_offset ne 0
   let threshold = @m.xmod.xint2.xota.x105.msky130_fd_pr__nfet_01v8_lvt[delvto]
   alter @m.xmod.xint2.xota.x105.msky130_fd_pr__nfet_01v8_lvt[delvto] = threshold + replica_offset
+end
+if servo_tail ne 0
+  let tail = @m.xmod.xsrv.xmb3.msky130_fd_pr__nfet_01v8[delvto]
+  alter @m.xmod.xsrv.xmb3.msky130_fd_pr__nfet_01v8[delvto] = tail - servo_tail
 end
 
 * No .ic is given. The operating point can leave the synchronizer enabled,

@@ -125,14 +125,14 @@ strobes, and TAP14, the mid-point of the flash taps, on two alike pairs
 of 30 fF capacitors, and moves VCMR until the two agree, so the flash
 thresholds do not move with the offset of the OTA's replica and VBC
 buffer. No input device sees the differential swing of I2. The loop is
-proportional and integral, on 62 kohm and 1.6 pF. From EN until three P1
+proportional and integral, on 93 kohm and 2.4 pF. From EN until three P1
 edges after RST falls, about 0.53 us after EN at ss, the integrating
-capacitor is held at the balance of the servo's first stage and VCMR at
-VCM, while the CMFB brings the I2 common mode in from its precharge level
-and the proportional answer to the replica's error forms; VCMR takes that
-answer when HOLD falls, and the integral then removes the rest. At
-ss the servo's second stage reaches only about -42 to +33 mV of VCMR
-(signoff/pending).
+capacitor is held at the balance of the servo's first stage, the
+first stage's two inputs are tied together and VCMR is held at VCM,
+while the CMFB brings the I2 common mode in from its precharge level and
+from the kick of the RST switches; when HOLD falls the loop starts from
+its balance on the error that is left. At ss the servo's second stage
+reaches only about -42 to +33 mV of VCMR (signoff/pending).
 
 4 Characteristics
 =================

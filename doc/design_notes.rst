@@ -1070,3 +1070,120 @@ mode 0.99, 2.98 and 1.42 mV from the taps' mid-point at tt, ss and ff.
 In the same run the sine record at tt gave 50.08 dB against 58.67 dB in
 CI19 and 51.74 dB in CI18, 0.08 dB inside its row; the fall was not
 traced.
+
+47 Wake under mismatch where the servo overshoots
+=================================================
+
+A part at ss drawn outside make wake-mismatch woke in 1.06 to 1.24 us,
+with CM2 last: its servo overshot when HOLD fell. The project's bench did
+not show such a miss. In the wake bench's conditions the circuit of
+section 46 woke within 1 us on 64 fixed-seed samples (build/signoff/w64,
+26 December 2026; slowest 0.955, 0.953 and 0.933 us, samples 27, 14 and
+47) and on 16 samples of another draw (build/signoff/ws1, signoff sim
+--seed 1; slowest 0.985 us, sample 10005). Such a part was then set on
+nominal devices, with a 0.35 V input and EN after a falling CLK edge: the
+replica offset at +40 to +60 mV, so that VCMR must fall far, and the
+threshold of XMB3, which mirrors the tail current of the servo's second
+stage, 30 to 70 mV lower (bench parameter servo_tail), so that the second
+stage has more gain. Of 18 such parts (build/signoff/sweep and sweep2, in
+a copy of the earlier commit with the new bench parameter, 26 December
+2026) six missed, those at +45 and +50 mV with XMB3 55, 60 and 70 mV
+lower: 1.009, 1.006 and 1.004 us, and 1.022, 1.029 and 1.020 us. At +40
+mV the slowest took 0.998 us, and with XMB3 only 30 to 50 mV lower none
+missed. Row wake_servo_gain of signoff/mismatch.toml takes the part at
++50 and 60 mV.
+
+Probes of the servo in scratch copies of these runs (build/scratch/w)
+show two causes of the overshoot, both in what CH holds when HOLD falls.
+
+- Stage 1 answered the CMFB's transient during HOLD. CM2 jumps by about
+  65 mV when RST falls, as the RST output switches of int2_sc open, and
+  the CMFB walks it in by 0.6 a cycle, so CM2 stood 30 to 110 mV above
+  the taps through HOLD. The stage-1 current that this drove through RZ
+  came out of X, where CH is held, and moved X by that current over the
+  gm of the diode XMPX, about 70 kohm at ss and -40 C. When HOLD fell
+  the diode let go, X rose 20 to 25 mV, and CH stood that far off the
+  balance in the direction of the proportional answer.
+- The sink that pulled CH down during RST left it short. It took X and
+  CH to 0.42 V at ss; XMPX refills 1.6 pF with about 1 uA near the
+  balance, so X and CH were still 25 to 30 mV low when HOLD fell.
+
+Stage 2 read both as integral action: in sample 27, whose VCMR ends 3 mV
+from VCM, CH stood 50 mV below the balance, VCMR fell 17 mV past its final
+value and CM2 11 mV below its own, and the integral, with a time constant
+near 0.5 us at ss, gave it back in 0.955 us. A part whose second stage
+has more gain goes further for the same error.
+
+Circuits tried in scratch copies of the same runs, in us (0.35 V input
+and EN after a falling edge where marked):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - 10005
+     - 27
+     - 47
+     - +35 mV, input
+     - high-gain part
+   * - section 46
+     - 0.985
+     - 0.955
+     - 0.933
+     - 0.830
+     - 0.973
+   * - CH 0.8 pF, RZ 124 kohm
+     - 1.040
+     - 0.643
+     - 0.561
+     -
+     -
+   * - CMS tied to RMS through HOLD (sense hold)
+     - 0.973
+     - 0.644
+     - 0.595
+     - 0.874
+     -
+   * - no sink
+     - 1.163
+     - 0.642
+     - 0.567
+     - 0.831
+     -
+   * - no sink, sense hold
+     - 0.964
+     - 0.644
+     - 0.670
+     - 0.893
+     - 0.730
+   * - the same, HOLD one P1 edge later
+     - 0.705
+     - 0.612
+     -
+     - 0.955
+     -
+   * - the same as row 5, RZ 124 kohm, CY 0.25 pF, CH 2.4 pF
+     - 0.706
+     - 0.644
+     - 0.671
+     - 0.812
+     - 1.073
+   * - the same as row 5, RZ 93 kohm, CY 0.33 pF, CH 2.4 pF (kept)
+     - 0.685
+     - 0.644
+     - 0.579
+     - 0.887
+     - 0.716
+
+The high-gain part is the replica offset at +45 mV with XMB3 40 mV lower,
+in the bench's conditions. With RZ at 124 kohm its loop rang: VCMR swung
+25 mV either side of its final value before it settled. The kept circuit
+removes the sink, ties CMS to RMS through HOLD so that stage 1 sees no
+error and X stands at its balance, and gives the loop CH 2.4 pF, RZ 93
+kohm and CY 0.33 pF: a slower integral, which takes less of the
+transient that is still left when HOLD falls, and a stronger proportional
+path. Through RST, Y is tied to H and H to X, so both PMOS of the mirror
+act as diodes and stage 1 brings the three nodes to its balance within
+RST. The new switches are the last devices of cmservo and the sink was
+the last but one, so every other device draws the same mismatch as
+before, and the samples below are the same parts as above.

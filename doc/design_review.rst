@@ -416,5 +416,10 @@ it. All three are listed in signoff/pending until then.
    * - D15
      - On 24 ss mismatch samples two woke in 1.61 and 1.89 us, three more with an input.
      - high
-     - Servo samples CM2 and the mid-point on switched capacitors; proportional and integral loop, its answer formed in HOLD (design note 46).
+     - Servo samples CM2 and the mid-point on switched capacitors; proportional and integral loop (design note 46).
      - make wake-mismatch; rows wake_offset and wake_offset_input.
+   * - D16
+     - A part at ss drawn outside the project's samples woke in 1.06 to 1.24 us: its servo overshot when HOLD fell.
+     - high
+     - First-stage inputs tied in HOLD, RST sink removed, CH 2.4 pF, RZ 93 kohm, CY 0.33 pF (design note 47).
+     - Row wake_servo_gain; make wake-mismatch.

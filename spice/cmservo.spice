@@ -77,30 +77,31 @@ XM2B  X     RMS   T2    VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2     ad=0.29 
 XMPX  X     X     VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ lvt: pfet_01v8 needs 1.2 V at ss -40 C; X about 0.67 V there
 XMPY  Y     X     VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ matches XMPX
 * Proportional and integral: the stage-1 current through RZ is the
-* proportional part, its charge on CH the integral. RZ * CH = 0.1 us sits
-* near the CMFB's own lag (0.6 of an error left each cycle, about
-* 0.12 us). At 84 kohm the proportional step also answered the CMFB's own
-* transient after RST and overshot: two of 48 ss samples woke in 0.946
-* and 0.980 us, against 0.725 and 0.720 us at 62 kohm; at 150 kohm the
-* nominal wake at ss took 0.729 us against 0.627 us.
-XRZ   Y     H     VSS sky130_fd_pr__res_high_po w=0.35 l=62    $ about 62 kohm
-XCH   H     VSS   sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3     $ 1.6 pF
-XCY   Y     VSS   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8     $ 0.5 pF, smooths the once-a-cycle steps of CMS before stage 2
+* proportional part, its charge on CH the integral. The CMFB leaves 0.6 of
+* an error each cycle (about 0.12 us), and the CMFB's transient after RST
+* is still tens of mV when HOLD falls; whatever the integral takes of it
+* must be given back at the integral's own slow rate. CH of 2.4 pF keeps
+* that share small, and RZ of 93 kohm gives the proportional path the
+* speed: RZ * CH = 0.22 us. With 1.6 pF and 62 kohm a part whose error
+* was mostly that transient overshot and took 0.985 us (0.685 us now);
+* with 124 kohm and 0.25 pF on Y a part whose servo has 50% more gain
+* rang and took 1.073 us (0.716 us now) (Sevdel design notes, section 47).
+XRZ   Y     H     VSS sky130_fd_pr__res_high_po w=0.35 l=93    $ about 93 kohm
+XCH   H     VSS   sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6     $ 2.4 pF
+XCY   Y     VSS   sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9     $ 0.33 pF, smooths the once-a-cycle steps of CMS before stage 2; 31 ns with RZ
 
 * ---------------------------------------------------------------- wake
-* While HOLD is high, CH is tied to X, the balance of stage 1, and VCMR
-* to VCM. The CMFB brings the I2 common mode in from its precharge level
-* to VCM plus the replica's error, and Y comes to stand RZ times the
-* stage-1 current away from X: the proportional answer to that error.
-* HOLD falls three P1 edges after RST (about 0.53 us after EN at ss);
-* VCMR then takes the answer at once and the integral on CH removes the
-* rest. Held at Y instead of at H, CH lagged 50 mV
-* behind Y when HOLD fell and cancelled the proportional step (a part at
-* ss whose replica error is -14 mV took 0.857 us against 0.615 us). In
+* While HOLD is high, CH is tied to X, VCMR to VCM, and CMS to RMS (the
+* sense hold, at the end), so stage 1 sees no error and X stands at its
+* balance. The CMFB meanwhile brings the I2 common mode in from its
+* precharge level and from the kick of the RST switches of int2_sc.
+* HOLD falls three P1 edges after RST (about 0.53 us after EN at ss),
+* and the loop starts from its balance on the error that is left. In
 * power-down the tails are off, HOLD is low and CH keeps its charge, so
-* entering power-down draws no charge from VDDA. During RST a weak sink
-* pulls CH below the balance wherever it drifted to, and in the rest of
-* HOLD the mirror brings it up with a time constant near 0.1 us.
+* entering power-down draws no charge from VDDA. During RST, Y is tied to
+* H as well, so both PMOS of the mirror act as diodes and stage 1 brings
+* X, Y and H to its balance, from wherever power-down left CH, within
+* RST.
 * The count is a register of three gdffr on one pair of clock inverters,
 * reset by RST; HOLD = not H3 and not PD.
 XHCN  CK   hckn VDDD VSS ginv
@@ -113,14 +114,11 @@ XHA   H3   hpd  HOLD VDDD VSS gnor2
 XHI   HOLD HOLDB VDDD VSS ginv
 XSHN  H     HOLD  X     VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ lvt: a 0.42 um standard-Vt NMOS barely conducted at 0.55 V at ss -40 C
 XSHP  H     HOLDB X     VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ passes X near 1.1 V at ff
-* Y to H through RST, so that the sink's current does not flow in RZ:
-* through RZ it held Y 0.5 V above X during RST, stage 2 put VCMR up to
-* 88 mV above VCM, and the I2 precharge followed it.
+* Y to H through RST: with RZ shorted, stage 2 sees Y = X and leaves
+* VCMR at VCM while the I2 precharge holds.
 XSZN  Y     RST   H     VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XSZP  Y     RSTB  H     VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
-* VCMR to VCM through HOLD, so that the I2 precharge and the CMFB see VCM
-* while the proportional answer forms on Y, and VCMR takes it at once when
-* HOLD falls.
+* VCMR to VCM through HOLD, so that the I2 precharge and the CMFB see VCM.
 XSVN  VCMR  HOLD  VCM   VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 XSVP  VCMR  HOLDB VCM   VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
@@ -142,7 +140,18 @@ XR0   VCMR  VCM   VSS sky130_fd_pr__res_high_po w=0.35 l=11    $ about 11 kohm: 
 XCR   VCMR  VSS   sky130_fd_pr__cap_mim_m3_1 w=20 l=20         $ 0.8 pF, takes the refresh charge; 9 ns with R0
 
 * ---------------------------------------------------------------- power-down
-XRY   H     RST   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 10 uA: takes CH 0.9 V down within RST
 XDB   VB3   PDB   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ PMOS tail off
+
+* ---------------------------------------------------------------- sense hold
+* CMS to RMS through HOLD. Without it stage 1 took the CMFB's transient
+* after RST (CM2 60 to 110 mV above the taps in HOLD) as error, and its
+* current through RZ moved X, where CH is held, by that current over the
+* gm of the diode XMPX (about 70 kohm at ss -40 C): CH was left up to
+* 50 mV off the balance when HOLD fell, in the direction of the answer,
+* and the integral gave it back slowly. A sink that pulled CH down during
+* RST left it another 30 mV short, as XMPX refilled 1.6 pF with about
+* 1 uA. Minimum lvt switches of one width, as in the samplers.
+XSCN  CMS   HOLD  RMS   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSCP  CMS   HOLDB RMS   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends cmservo

@@ -45,7 +45,8 @@ def test_no_row_is_in_both_configurations():
     whole = {row["name"] for row in load("sevdel.toml").get("spec", [])}
     whole |= {row["name"] for row in load("sevdel.limits.toml").get("spec", [])}
     moved = {row["name"] for row in load("mismatch.toml")["spec"]}
-    assert moved == {"stage2_mismatch", "wake_mismatch", "wake_mismatch_fast", "wake_offset", "wake_offset_input"}
+    assert moved == {"stage2_mismatch", "wake_mismatch", "wake_mismatch_fast", "wake_offset", "wake_offset_input",
+                     "wake_servo_gain"}
     assert not whole & moved
 
 

@@ -139,8 +139,9 @@ reaches only about -42 to +33 mV of VCMR (signoff/pending).
 
 The characteristics are listed in the README's results table, each with the
 run that made it and whether it comes from the schematic or the model. The
-curves below come from the same run (commit 901539f): the sine bench at tt
-and the wake bench at ss, drawn by sevdel/plots.py.
+curves below come from design runs of commit fbbe4a7 on 26 December 2026:
+the sine bench at tt (build/signoff/n-sine) and the wake bench at ss and
+-40 C (build/signoff/n-wake-temps), drawn by sevdel/plots.py.
 
 .. image:: sine_spectrum.png
 .. image:: wake.png

@@ -1185,5 +1185,58 @@ transient that is still left when HOLD falls, and a stronger proportional
 path. Through RST, Y is tied to H and H to X, so both PMOS of the mirror
 act as diodes and stage 1 brings the three nodes to its balance within
 RST. The new switches are the last devices of cmservo and the sink was
-the last but one, so every other device draws the same mismatch as
-before, and the samples below are the same parts as above.
+the last but one, so every device of the modulator but XDB, the switch
+that turns the servo's stage-2 tail off in power-down, draws the mismatch
+that it drew before, and the samples below are the same parts as above:
+the final VCMR of each of samples 1 to 24 agrees within 1.3 mV.
+
+The circuit as it stands, at ss (signoff sim, 26 December 2026):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before, us
+     - Now, us
+   * - samples 1 to 24, bench conditions, slowest
+     - 0.953 (sample 14)
+     - 0.918 (sample 21)
+   * - samples 1 to 24, 0.35 V input, EN after a falling edge, slowest
+     - 0.888 (sample 12)
+     - 0.927 (sample 21)
+   * - replica offset -25 / +35 mV
+     - 0.718 / 0.800
+     - 0.713 / 0.847
+   * - the same with the input
+     - 0.749 / 0.830
+     - 0.744 / 0.887
+   * - row wake_servo_gain
+     - 1.029
+     - 0.769
+   * - replica offset +83.4 / -83.4 mV
+     - 0.794 / 0.787
+     - 0.803 / 0.820
+   * - nominal, worst of tt, ss and ff at -40, 27 and 85 C
+     - 0.627
+     - 0.632
+
+The runs are build/signoff/n-wake-mm64 (a 64-sample run stopped after
+sample 24), n-wake-mm24-in, n-wake-rows, n-wake-gain50, n-wake-offset and
+n-wake-temps; those before are build/signoff/w64 and, for 0.888 us and
+the nominal wake, the runs of section 46. Sample 21 slowed from 0.684 to
+0.918 us and samples 1, 9 and 16 by 50 to 110 ns, so the new loop has
+less margin on some parts than the old one had on them; the cause in
+sample 21 was not probed. At tt and ff the first two samples wake in
+0.640 and 0.626 us at tt and 0.634 and 0.544 us at ff (build/signoff/n-wake-ttff-mm). settle2 at ss gives a c error of
+0.714, 0.651 and 0.681% at -40, 27 and 85 C (build/signoff/n-settle2),
+against 0.712, 0.657 and 0.689% in CI20.
+
+The sine record at tt fell to 49.29 dB (build/signoff/n-sine), against
+its row of 50 dB and 50.08 dB in CI20; it gave 58.67 dB in CI19, before
+the sampled servo of section 46. The record moves by several dB with each
+change of the stage-2 servo, and the cause was not traced. The two rows
+were weighed by the specification: the wake-up from enable is a binding
+row, and the part that the old servo missed is one its own mismatch
+reaches, while the short record is a check on the transistors whose SNDR
+the model holds at every corner. The repair is kept, and tran_sine is
+listed in signoff/pending as missed, with its figure.

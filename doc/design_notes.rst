@@ -1183,8 +1183,9 @@ error and X stands at its balance, and gives the loop CH 2.4 pF, RZ 93
 kohm and CY 0.33 pF: a slower integral, which takes less of the
 transient that is still left when HOLD falls, and a stronger proportional
 path. Through RST, Y is tied to H and H to X, so both PMOS of the mirror
-act as diodes and stage 1 brings the three nodes to its balance within
-RST. The new switches are the last devices of cmservo and the sink was
+act as diodes and stage 1 pulls the three nodes to its balance; CH starts
+from the power-down operating point in these runs, and a CH that a long
+power-down left far from the balance was not simulated. The new switches are the last devices of cmservo and the sink was
 the last but one, so every device of the modulator but XDB, the switch
 that turns the servo's stage-2 tail off in power-down, draws the mismatch
 that it drew before, and the samples below are the same parts as above:

@@ -82,10 +82,11 @@ XMPY  Y     X     VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=2.32  
 * is still tens of mV when HOLD falls; whatever the integral takes of it
 * must be given back at the integral's own slow rate. CH of 2.4 pF keeps
 * that share small, and RZ of 93 kohm gives the proportional path the
-* speed: RZ * CH = 0.22 us. With 1.6 pF and 62 kohm a part whose error
-* was mostly that transient overshot and took 0.985 us (0.685 us now);
-* with 124 kohm and 0.25 pF on Y a part whose servo has 50% more gain
-* rang and took 1.073 us (0.716 us now) (Sevdel design notes, section 47).
+* speed: RZ * CH = 0.22 us. With the sense hold but 1.6 pF and 62 kohm,
+* a part whose error was mostly that transient took 0.964 us (0.685 us
+* now); with 124 kohm and 0.25 pF on Y a part whose stage-2 tail mirror
+* is 40 mV stronger rang and took 1.073 us (0.716 us now) (Sevdel design
+* notes, section 47).
 XRZ   Y     H     VSS sky130_fd_pr__res_high_po w=0.35 l=93    $ about 93 kohm
 XCH   H     VSS   sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6     $ 2.4 pF
 XCY   Y     VSS   sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9     $ 0.33 pF, smooths the once-a-cycle steps of CMS before stage 2; 31 ns with RZ
@@ -99,9 +100,10 @@ XCY   Y     VSS   sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9     $ 0.33 pF, smooth
 * and the loop starts from its balance on the error that is left. In
 * power-down the tails are off, HOLD is low and CH keeps its charge, so
 * entering power-down draws no charge from VDDA. During RST, Y is tied to
-* H as well, so both PMOS of the mirror act as diodes and stage 1 brings
-* X, Y and H to its balance, from wherever power-down left CH, within
-* RST.
+* H as well, so both PMOS of the mirror act as diodes and stage 1 pulls
+* X, Y and H to its balance; in the wake runs CH starts from the
+* power-down operating point, and a CH that a long power-down left far
+* from the balance was not simulated.
 * The count is a register of three gdffr on one pair of clock inverters,
 * reset by RST; HOLD = not H3 and not PD.
 XHCN  CK   hckn VDDD VSS ginv
@@ -144,7 +146,7 @@ XDB   VB3   PDB   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 
 
 * ---------------------------------------------------------------- sense hold
 * CMS to RMS through HOLD. Without it stage 1 took the CMFB's transient
-* after RST (CM2 60 to 110 mV above the taps in HOLD) as error, and its
+* after RST (CM2 30 to 110 mV above the taps in HOLD) as error, and its
 * current through RZ moved X, where CH is held, by that current over the
 * gm of the diode XMPX (about 70 kohm at ss -40 C): CH was left up to
 * 50 mV off the balance when HOLD fell, in the direction of the answer,

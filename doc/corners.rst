@@ -758,12 +758,10 @@ guard of 36 mV.
 Row wake_mismatch holds wake.t_us at 1 us in two fixed-seed mismatch
 samples at ss in CI. make wake-mismatch takes the same row to 24 samples,
 in the wake bench's conditions and again with a 0.35 V differential input
-and EN 5 ns after a falling CLK edge, on the servo of design note 47
-(signoff sim signoff/mismatch.toml wake --corner ss, 26 December 2026:
-samples 1 to 24 of a 64-sample run stopped after sample 24,
-build/signoff/n-wake-mm64, and 24 samples with the input,
-build/signoff/n-wake-mm24-in). The table lists the wakes of samples 1 to
-24 in us.
+and EN 5 ns after a falling CLK edge, on the servo of design notes 47
+and 48 (signoff sim signoff/mismatch.toml wake --corner ss --samples 24,
+26 December 2026, build/signoff/b-wake-mm and b-wake-mm-in). The table
+lists the wakes of samples 1 to 24 in us.
 
 .. list-table::
    :header-rows: 1
@@ -772,31 +770,33 @@ build/signoff/n-wake-mm24-in). The table lists the wakes of samples 1 to
      - Samples 1 to 12
      - Samples 13 to 24
    * - bench
-     - 0.662, 0.734, 0.756, 0.739, 0.670, 0.768, 0.747, 0.673, 0.620,
-       0.675, 0.733, 0.667
-     - 0.764, 0.708, 0.742, 0.657, 0.767, 0.779, 0.689, 0.724, 0.918,
-       0.663, 0.682, 0.665
+     - 0.651, 0.735, 0.740, 0.738, 0.670, 0.766, 0.748, 0.687, 0.622,
+       0.676, 0.732, 0.668
+     - 0.762, 0.718, 0.741, 0.661, 0.768, 0.773, 0.712, 0.738, 0.817,
+       0.679, 0.684, 0.663
    * - 0.35 V input, EN after a falling edge
-     - 0.673, 0.761, 0.791, 0.761, 0.704, 0.804, 0.778, 0.725, 0.671,
-       0.705, 0.765, 0.699
-     - 0.810, 0.730, 0.773, 0.669, 0.791, 0.824, 0.719, 0.756, 0.927,
-       0.698, 0.714, 0.696
+     - 0.671, 0.763, 0.812, 0.765, 0.658, 0.803, 0.777, 0.718, 0.599,
+       0.717, 0.764, 0.695
+     - 0.795, 0.733, 0.780, 0.687, 0.802, 0.817, 0.727, 0.769, 0.861,
+       0.726, 0.710, 0.698
 
 Every sample wakes within 1 us, the slowest (sample 21, with the input)
-with 73 ns to spare. These figures hold for these samples only: the
-circuit before woke within 1 us on all 64 samples of build/signoff/w64
-(slowest 0.955 us), while a part drawn outside them took 1.06 to 1.24 us
-(design note 47). Rows wake_offset and wake_offset_input set the replica
-offset on nominal devices instead, at -25 and +35 mV, where the servo
-must move VCMR near either end of its range: 0.713 and 0.847 us in the
-bench's conditions and 0.744 and 0.887 us with the input. Row
-wake_servo_gain sets the replica offset at +50 mV and the threshold of
-the servo's stage-2 tail mirror 60 mV lower, with the input: 0.769 us,
-against 1.029 us on the circuit before (build/signoff/n-wake-rows,
-n-wake-gain50; sweep2 in a copy of the earlier commit). The first two
-samples at tt and ff wake in 0.640 and 0.626 us at tt and 0.634 and 0.544 us at ff (build/signoff/n-wake-ttff-mm).
-With the replica offset moved by four sigma either way at ss (make
-wake-offset, build/signoff/n-wake-offset), the wake takes 0.803 and
-0.820 us, with VCMR at the ends of the servo's range, 33 mV above and
-42 mV below VCM. The power-down current of these runs is at most 2.16 uA,
-nominal at ff and 85 C.
+with 139 ns to spare. These figures hold for these samples only: the
+circuit before section 47 woke within 1 us on all 64 samples of
+build/signoff/w64 (slowest 0.955 us), while a part drawn outside them
+took 1.06 to 1.24 us (design note 47). Rows wake_offset and
+wake_offset_input set the replica offset on nominal devices instead, at
+-25 and +35 mV, where the servo must move VCMR near either end of its
+range: 0.713 and 0.865 us in the bench's conditions and 0.757 and 0.885
+us with the input. Row wake_servo_gain sets the replica offset at +50 mV
+and the threshold of the servo's stage-2 tail mirror 60 mV lower, with
+the input: 0.777 us, against 1.029 us on the circuit before section 47
+(the same runs; sweep2 in a copy of the earlier commit). The first two
+samples at tt and ff wake in 0.612 and 0.624 us at tt and 0.639 and
+0.544 us at ff (build/signoff/b-wake-tt-mm,
+b-wake-ff-mm). With the replica offset moved by four sigma either way at
+ss (make wake-offset, build/signoff/b-wake-offset), the wake takes 0.802
+and 0.817 us at +83.4 and -83.4 mV, with VCMR at the ends of the servo's
+range, 42 mV below and 33 mV above VCM, and the I2 common mode 56.5 mV
+above and 50.7 mV below VCM. The power-down
+current of these runs is at most 2.16 uA, nominal at ff and 85 C.

@@ -125,7 +125,7 @@ strobes, and TAP14, the mid-point of the flash taps, on two alike pairs
 of 30 fF capacitors, and moves VCMR until the two agree, so the flash
 thresholds do not move with the offset of the OTA's replica and VBC
 buffer. No input device sees the differential swing of I2. The loop is
-proportional and integral, on 93 kohm and 2.4 pF. From EN until three P1
+proportional and integral, on 78 kohm and 2.0 pF. From EN until three P1
 edges after RST falls, about 0.53 us after EN at ss, the integrating
 capacitor is held at the balance of the servo's first stage, the
 first stage's two inputs are tied together and VCMR is held at VCM,
@@ -139,9 +139,10 @@ reaches only about -42 to +33 mV of VCMR (signoff/pending).
 
 The characteristics are listed in the README's results table, each with the
 run that made it and whether it comes from the schematic or the model. The
-curves below come from design runs of commit fbbe4a7 on 26 December 2026:
-the sine bench at tt (build/signoff/n-sine) and the wake bench at ss and
--40 C (build/signoff/n-wake-temps), drawn by sevdel/plots.py.
+curves below come from design runs of the servo loop of Sevdel design
+notes, section 48, on 26 December 2026: the sine bench at tt
+(build/signoff/b-sine) and the wake bench at ss and -40 C
+(build/signoff/b-wt-ss), drawn by sevdel/plots.py.
 
 .. image:: sine_spectrum.png
 .. image:: wake.png

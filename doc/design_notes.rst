@@ -1182,7 +1182,7 @@ removes the sink, ties CMS to RMS through HOLD so that stage 1 sees no
 error and X stands at its balance, and gives the loop CH 2.4 pF, RZ 93
 kohm and CY 0.33 pF: a slower integral, which takes less of the
 transient that is still left when HOLD falls, and a stronger proportional
-path. Through RST, Y is tied to H and H to X, so both PMOS of the mirror
+path (section 48 sets them to 2.0 pF, 78 kohm and 0.4 pF). Through RST, Y is tied to H and H to X, so both PMOS of the mirror
 act as diodes and stage 1 pulls the three nodes to its balance; CH starts
 from the power-down operating point in these runs, and a CH that a long
 power-down left far from the balance was not simulated. The new switches are the last devices of cmservo and the sink was
@@ -1241,3 +1241,106 @@ row, and the part that the old servo missed is one its own mismatch
 reaches, while the short record is a check on the transistors whose SNDR
 the model holds at every corner. The repair is kept, and tran_sine is
 listed in signoff/pending as missed, with its figure.
+
+48 The servo's integral against the start of the flash record
+==============================================================
+
+The servo loop of section 47 lost row cm_gap at ss. The project's CI run
+of commit fbbe4a7 gave the I2 common mode 5.631 mV from the taps'
+mid-point at ss, against 5 mV and 2.98 mV in CI20, and a design run of
+the same commit gave the same figure (build/signoff/g-dc-ss, signoff sim,
+26 December 2026); the earlier commit gave 2.984 mV in the same bench
+(build/signoff/g-old-dc-ss, in a copy of it). The gap was largest at the
+first strobes of the record, 5.6 mV at the second, 1 us after EN, and
+fell to 1.4 mV by the seventeenth; from the sixty-fourth on it stayed
+within 1.1 mV, as before.
+
+The cause is the slower integral. CH of 2.4 pF took less of the CMFB's
+transient after HOLD, which made the parts of section 47 wake, but what
+the proportional step leaves it removes more slowly, and at ss it was
+still 5 mV when the dc bench's record starts, 16 cycles after EN. With
+the loop of section 46 (62 kohm, 1.6 pF, 0.5 pF) beside the sense hold
+and without the sink, the same record gave 1.77 mV, but sample 10005
+woke in 0.964 us (section 47).
+
+Loops tried in scratch copies, each with the sense hold and without the
+sink: the gap at ss from a 2.3 us copy of the dc bench (5.34 mV for the
+loop of section 47 in that copy), and the wakes of the slowest parts of
+section 47 in us, at ss (0.35 V input and EN after a falling edge where
+marked; the part of row wake_servo_gain has the input too).
+
+.. list-table::
+   :header-rows: 1
+
+   * - RZ, CH, CY
+     - gap, mV
+     - 10005
+     - 21
+     - 21, input
+     - +35 mV, input
+     - wake_servo_gain
+     - high-gain part
+   * - 93 kohm, 2.4 pF, 0.33 pF (section 47)
+     - 5.34
+     - 0.685
+     - 0.918
+     - 0.927
+     - 0.887
+     - 0.769
+     - 0.716
+   * - 93 kohm, 1.6 pF, 0.33 pF
+     - 1.54
+     - 1.006
+     - 0.709
+     - 0.747
+     - 0.839
+     - 0.743
+     - 0.732
+   * - 93 kohm, 1.2 pF, 0.33 pF
+     - 1.02
+     - 1.009
+     - 0.697
+     - 0.740
+     - 0.840
+     - 1.002
+     - 0.730
+   * - 78 kohm, 2.0 pF, 0.4 pF (kept)
+     - 3.45
+     - 0.916
+     - 0.817
+     - 0.861
+     - 0.885
+     - 0.777
+     - 0.774
+
+The figures of section 47's loop for samples 21 and the row come from
+its signoff runs, the rest from the scratch copies (build/scratch/g,
+26 December 2026). A faster integral with the same proportional path
+gives the part of sample 10005 back to the CMFB's transient, and with
+1.2 pF the high-gain part of the row overshoots again. The kept loop lies
+between: RZ * CH is 0.16 us, and RZ * CY stays 31 ns.
+
+The circuit as it stands (signoff sim, 26 December 2026, build/signoff/b-*):
+
+- dc bench: the I2 common mode 4.486, 3.65 and 1.416 mV from the taps' mid-point at
+  tt, ss and ff, and the decoded error 0.0321, 0.0353 and 0.0215% FS,
+  with no stage-2 errors. At tt the gap rings from -4.3 mV at 0.57 us
+  after EN to +5.8 mV at 0.82 us and is 4.5 mV at the first strobe of
+  the record, so the row holds there by 0.5 mV.
+- sine record at tt: 49.9996 dB against 50 dB, still missed
+  (signoff/pending). The bench printed it with two decimals as 50.00,
+  which signoff read as met; it now prints four.
+- wake: every one of the 48 runs of make wake-mismatch within 1 us, the
+  slowest 0.817 us (sample 21) and 0.861 us with the input (sample 21),
+  against 0.918 and 0.927 us with the loop of section 47 (build/signoff/
+  b-wake-mm, b-wake-mm-in). Rows wake_offset and wake_offset_input: 0.713
+  and 0.865 us, 0.757 and 0.885 us; row wake_servo_gain 0.777 us; the
+  replica offset at +83.4 and -83.4 mV 0.802 and 0.817 us
+  (b-wake-offset). Nominal devices at tt, ss and ff, at -40, 27 and 85 C:
+  0.627 us at most, at ss and -40 C (b-wt-*). Two samples at tt wake in
+  0.612 and 0.624 us, two at ff in 0.639 and 0.544 us (b-wake-tt-mm,
+  b-wake-ff-mm).
+
+The samples are the same parts as in section 47: only the values of
+three passive devices changed. settle2 and the two mismatch dc samples
+at ss were not run outside CI for this change.

@@ -421,5 +421,5 @@ it. All three are listed in signoff/pending until then.
    * - D16
      - A part at ss drawn outside the project's samples woke in 1.06 to 1.24 us: its servo overshot when HOLD fell.
      - high
-     - First-stage inputs tied in HOLD, RST sink removed, CH 2.4 pF, RZ 93 kohm, CY 0.33 pF (design note 47).
-     - Row wake_servo_gain; make wake-mismatch.
+     - First-stage inputs tied in HOLD, RST sink removed, CH 2.0 pF, RZ 78 kohm, CY 0.4 pF (design notes 47 and 48).
+     - Row wake_servo_gain; make wake-mismatch; row cm_gap.

@@ -35,7 +35,9 @@ def main():
     sndr = spectrum.sndr_db(words / decode.LEVELS, 1 / capture.PERIOD, BAND,
                             signal_bin=SIGNAL_BIN, window="hann")
     np.savetxt(folder / "words.txt", words, fmt="%d")
-    print(f"sndr_db = {sndr:.2f}")
+    # Four decimals: at two, 49.9996 dB was printed as 50.00 and read as
+    # meeting a row of 50 dB that it misses.
+    print(f"sndr_db = {sndr:.4f}")
 
 
 if __name__ == "__main__":

@@ -80,16 +80,17 @@ XMPY  Y     X     VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=2.32  
 * proportional part, its charge on CH the integral. The CMFB leaves 0.6 of
 * an error each cycle (about 0.12 us), and the CMFB's transient after RST
 * is still tens of mV when HOLD falls; whatever the integral takes of it
-* must be given back at the integral's own slow rate. CH of 2.4 pF keeps
-* that share small, and RZ of 93 kohm gives the proportional path the
-* speed: RZ * CH = 0.22 us. With the sense hold but 1.6 pF and 62 kohm,
-* a part whose error was mostly that transient took 0.964 us (0.685 us
-* now); with 124 kohm and 0.25 pF on Y a part whose stage-2 tail mirror
-* is 40 mV stronger rang and took 1.073 us (0.716 us now) (Sevdel design
-* notes, section 47).
-XRZ   Y     H     VSS sky130_fd_pr__res_high_po w=0.35 l=93    $ about 93 kohm
-XCH   H     VSS   sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6     $ 2.4 pF
-XCY   Y     VSS   sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9     $ 0.33 pF, smooths the once-a-cycle steps of CMS before stage 2; 31 ns with RZ
+* must be given back at the integral's own slow rate, while what the
+* proportional step leaves must be taken by it before the flash record
+* starts 1 us after EN. With 1.6 pF and 93 kohm a part whose error was
+* mostly that transient took 1.006 us; with 2.4 pF the slow tail still
+* held the I2 common mode 5.6 mV off the taps at the first strobes of the
+* dc record at ss (row cm_gap, 5 mV); with 1.2 pF and 93 kohm a part whose
+* stage-2 tail mirror is 60 mV stronger took 1.002 us. CH of 2.0 pF and
+* RZ of 78 kohm hold all three (Sevdel design notes, section 48).
+XRZ   Y     H     VSS sky130_fd_pr__res_high_po w=0.35 l=78    $ about 78 kohm; RZ * CH = 0.16 us
+XCH   H     VSS   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6     $ 2.0 pF
+XCY   Y     VSS   sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1     $ 0.4 pF, smooths the once-a-cycle steps of CMS before stage 2; 31 ns with RZ
 
 * ---------------------------------------------------------------- wake
 * While HOLD is high, CH is tied to X, VCMR to VCM, and CMS to RMS (the

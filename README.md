@@ -44,32 +44,32 @@ the temperatures and the mismatch samples that the row names.
 | Row | Limit | Result | Worst at | Source | Run |
 | --- | --- | --- | --- | --- | --- |
 | SNDR at -6 dBFS, 4096 cycles | >= 56 dB | not built | | model | |
-| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.035% | ss | extracted core | CI20 |
-| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 49.29 dB, missed (50.08 dB in CI20, 58.67 dB in CI19 and 51.74 dB in CI18; it moves with each change of the stage-2 servo, and the cause is not traced; signoff/pending) | tt | extracted core | CI21 |
+| Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.035% | ss | extracted core | CI22 |
+| Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 49.9996 dB, missed (49.29 dB in CI21, 50.08 dB in CI20, 58.67 dB in CI19 and 51.74 dB in CI18; it moves with each change of the stage-2 servo, and the cause is not traced; signoff/pending) | tt | extracted core | CI22 |
 | First-integrator settling to 0.5% of the settled value | <= 25 ns | 22.317 ns (whole part); 22.341 ns (int1 alone) | ss 85 C | extracted core | CI20 |
 | OTA DC gain, at OTA1's 15 uA | >= 60 dB | 64.08 dB | ss 85 C | extracted | CI20 |
 | OTA phase margin, worst of P2, P1, hold | >= 60 deg | 73.13 deg | tt -40 C | extracted | CI20 |
 | OTA common-mode loop phase margin | >= 45 deg | 82.50 deg | ff -40 C | extracted | CI20 |
 | Core DRC (KLayout and Magic), LVS | 0, match | 0, match | int1, ota, cmfb, int1_sc | extracted | CI20 |
-| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 6.7 mV) | tt | extracted core | CI20 |
+| Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 5.09 mV) | ff | extracted core | CI22 |
 | Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 22.97 mV, 11.08 mV rms) | ss sample 1 | extracted core | CI20 |
 | 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic | CI20 |
 | Stage-2 coefficient c | <= 0.5% | 0.71% (out of reach, three attempts) | ss -40 C | extracted core | CI20 |
-| I2 common mode against the taps' mid-point | <= 5 mV | 2.98 mV (4.87 mV at ff in CI19) | ss | extracted core | CI20 |
+| I2 common mode against the taps' mid-point | <= 5 mV | 4.486 mV at the first strobe of the record (3.65 mV at ss, 1.42 mV at ff; 5.631 mV at ss in the project's CI run of fbbe4a7, Sevdel design notes, section 48) | tt | extracted core | CI22 |
 | Strobe after the P2D fall | >= 0.2 ns | 0.606 ns | ff 27 C | extracted core | CI20 |
-| Shortest P1 or P2 pulse | >= 20 ns | 26.94 ns | ss | extracted core | CI21 |
+| Shortest P1 or P2 pulse | >= 20 ns | 26.97 ns | ss -40 C | extracted core | CI22 |
 | Latch offset sigma, 30 samples | <= 15 mV | 9.28 mV (8.76 ss, 9.39 ff) | tt | schematic | CI20 |
 | Flash static error, rms, 3 samples | <= 15 mV | 13.88 mV | tt sample 2 | schematic | CI20 |
 | String INL, 5 samples | <= 0.3% | 0.10% | tt | schematic | CI20 |
 | Capacitor ratios g1, a, b, c, 5 samples | <= 0.5% | 0.20% | tt | schematic | CI20 |
-| Wake-up from EN | <= 1 us | 0.632 us (EN 5 ns after a rising CLK edge, no input), also the worst over -40, 27 and 85 C at each corner; the figure holds for this EN phase and these sources and is not a bound | ss -40 C | extracted core | CI21; wake-nominal |
-| Wake-up, stretch | <= 0.5 us | 0.632 us (missed, stretch; conditions as above) | ss -40 C | extracted core | CI21 |
-| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.662 and 0.734 us in the two samples of row wake_mismatch; the worst of the 24 samples of make wake-mismatch is 0.918 us (sample 21), and 0.927 us with a 0.35 V input and EN after a falling CLK edge (sample 21); these hold for those samples only; on the circuit before, a part at ss drawn outside them took 1.06 to 1.24 us (Sevdel design notes, section 47) | ss sample 21 | extracted core | CI21; wake-mismatch-24 |
-| Wake-up with the stage-2 replica offset at -25 and +35 mV | <= 1 us | 0.847 us at +35 mV; 0.887 us at +35 mV with a 0.35 V input and EN after a falling CLK edge | ss | extracted core | CI21; wake-offset-rows |
-| Wake-up with the replica offset at +50 mV and the servo's stage-2 tail mirror 60 mV stronger, 0.35 V input, EN after a falling CLK edge | <= 1 us | 0.769 us (1.029 us on the circuit before) | ss | extracted core | CI21; wake-offset-rows |
-| Output common modes from VCM during RST (printed) | | 488 mV (I1; I2 at most 122 mV) | ss 27 C, I1 | extracted core | wake-nominal |
-| Supply power | <= 5 mW | 3.73 mW | tt | extracted core | CI20 |
-| Power-down current | <= 5 uA | 2.16 uA | ff | extracted core | CI21 |
+| Wake-up from EN | <= 1 us | 0.627 us (EN 5 ns after a rising CLK edge, no input), also the worst over -40, 27 and 85 C at each corner; the figure holds for this EN phase and these sources and is not a bound | ss -40 C | extracted core | CI22; wake-nominal |
+| Wake-up, stretch | <= 0.5 us | 0.627 us (missed, stretch; conditions as above) | ss -40 C | extracted core | CI22 |
+| Wake-up under mismatch, 2 samples at ss | <= 1 us | 0.651 and 0.735 us in the two samples of row wake_mismatch; the worst of the 24 samples of make wake-mismatch is 0.817 us (sample 21), and 0.861 us with a 0.35 V input and EN after a falling CLK edge (sample 21); these hold for those samples only; on the circuit before section 47, a part at ss drawn outside them took 1.06 to 1.24 us (Sevdel design notes, section 47) | ss sample 21 | extracted core | CI22; wake-mismatch-24 |
+| Wake-up with the stage-2 replica offset at -25 and +35 mV | <= 1 us | 0.865 us at +35 mV; 0.885 us at +35 mV with a 0.35 V input and EN after a falling CLK edge | ss | extracted core | CI22; wake-offset-rows |
+| Wake-up with the replica offset at +50 mV and the servo's stage-2 tail mirror 60 mV stronger, 0.35 V input, EN after a falling CLK edge | <= 1 us | 0.777 us (1.029 us on the circuit before section 47) | ss | extracted core | CI22; wake-offset-rows |
+| Output common modes from VCM during RST (printed) | | 477 mV (I1; I2 at most 125 mV) | ss 85 C, I1 | extracted core | wake-nominal |
+| Supply power | <= 5 mW | 3.73 mW | tt | extracted core | CI22 |
+| Power-down current | <= 5 uA | 2.16 uA | ff | extracted core | CI22 |
 | Bias start-up after a supply ramp | <= 1 us | 0.0087 us | ss -40 C | schematic | CI20 |
 | OTA gain over a 0.25 V swing, project row, CMC held by a fixed source | >= 60 dB | 60.56 dB with CMC held fixed; with the CMFB holding the common mode it fails at ss 85 C | ss 85 C | extracted core | CI20 |
 | Reset test of cancel.sv, unknown bits | 0 | 0 | Icarus | logic | CI20 |
@@ -88,10 +88,10 @@ The runs are listed below.
 | CI15 | fresh-clone .ci/run of commit 817d7dd, 21 December 2026, 23:17 UTC to 01:15 UTC on 22 December, 117.5 minutes and 892 CPU-minutes on a slow evening of the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS; the core's last niced settle runs were reniced by hand 55 s before the last of them ended, near the 100-minute limit they then had (doc/timing.rst, section 13) |
 | CI14 | fresh-clone .ci/run of commit bbbb728, the same circuit, 21 December 2026, 21:53 to 23:10 UTC, 76.8 minutes and 559 CPU-minutes, exit 2: signoff/sevdel.toml failed on the flow bench alone, which make -j3 had broken (Sevdel design notes, section 42); every figure equals CI15's |
 | CI11 | fresh-clone .ci/run of commit 619bb2a, the same circuit, 21 December 2026, 12:12 to 13:57 UTC, 105 minutes on an earlier 8-core Intel machine, exit 2 on two faults since fixed; every figure equals CI15's (doc/timing.rst, section 11) |
-| wake-nominal | signoff sim signoff/sevdel.toml wake at tt, ss and ff, each at -40, 27 and 85 C, on this circuit, 26 December 2026 (build/signoff/n-wake-temps): 0.632 us at most, at ss and -40 C; output common modes from VCM during RST 488 mV at most (I1, ss 27 C) and 122 mV (I2) |
-| wake-mismatch-24 | the runs of make wake-mismatch (signoff sim signoff/mismatch.toml wake at ss, in the bench's conditions and with --at vdiff=0.35 --at en_half=1) on this circuit, 26 December 2026: samples 1 to 24 of a 64-sample run stopped after sample 24 (build/signoff/n-wake-mm64) and 24 samples with the input (build/signoff/n-wake-mm24-in); every sample within 1 us, the worst 0.918 and 0.927 us; on the circuit before, all 64 samples within 1 us, the worst 0.955 us (build/signoff/w64), while a part drawn outside them took 1.06 to 1.24 us (Sevdel design notes, section 47) |
-| wake-offset-rows | rows wake_offset, wake_offset_input and wake_servo_gain on this circuit, 26 December 2026 (build/signoff/n-wake-rows, n-wake-gain50): 0.713 and 0.847 us at -25 and +35 mV, 0.744 and 0.887 us with the input, and 0.769 us for wake_servo_gain; on the circuit before 0.718, 0.800, 0.749, 0.830 and 1.029 us (build/signoff/w64 and sweep2, Sevdel design notes, section 47) |
-| wake tt, ff, wake-offset | signoff sim signoff/sevdel.toml wake at tt and ff with two samples, and at ss with the replica offset at four sigma either way (make wake-offset), on this circuit, 26 December 2026 (build/signoff/n-wake-ttff-mm, n-wake-offset): 0.640 and 0.626 us at tt and 0.634 and 0.544 us at ff, 0.803 and 0.820 us at ss (Sevdel block benches at crossed corners, section 7) |
+| wake-nominal | signoff sim signoff/sevdel.toml wake at tt, ss and ff, each at -40, 27 and 85 C (--at temp=-40,27,85), on this circuit, 26 December 2026 (build/signoff/b-wt-tt, b-wt-ss, b-wt-ff): 0.627 us at most, at ss and -40 C; output common modes from VCM during RST 477 mV at most (I1, ss 85 C) and 125 mV (I2) |
+| wake-mismatch-24 | the runs of make wake-mismatch (signoff sim signoff/mismatch.toml wake at ss with 24 samples, in the bench's conditions and with --at vdiff=0.35 --at en_half=1) on this circuit, 26 December 2026 (build/signoff/b-wake-mm, b-wake-mm-in): every sample within 1 us, the worst 0.817 and 0.861 us; on the circuit before section 47, all 64 samples of build/signoff/w64 within 1 us, the worst 0.955 us, while a part drawn outside them took 1.06 to 1.24 us (Sevdel design notes, section 47) |
+| wake-offset-rows | rows wake_offset, wake_offset_input and wake_servo_gain on this circuit, in the runs of make wake-mismatch, 26 December 2026 (build/signoff/b-wake-mm, b-wake-mm-in): 0.713 and 0.865 us at -25 and +35 mV, 0.757 and 0.885 us with the input, and 0.777 us for wake_servo_gain; on the circuit before section 47 0.718, 0.800, 0.749, 0.830 and 1.029 us (build/signoff/w64 and sweep2, Sevdel design notes, section 47) |
+| wake tt, ff, wake-offset | signoff sim signoff/sevdel.toml wake at tt and ff with two samples, and at ss with the replica offset at four sigma either way (make wake-offset), on this circuit, 26 December 2026 (build/signoff/b-wake-tt-mm, b-wake-ff-mm, b-wake-offset): 0.612 and 0.624 us at tt and 0.639 and 0.544 us at ff, 0.802 and 0.817 us at ss (Sevdel block benches at crossed corners, section 7) |
 | dc-mismatch tt, ff | make dc-mismatch CORNER=tt and ff on this circuit, 21 December 2026, 17:48 to 18:59 UTC (build/signoff/dc-mismatch-tt, dc-mismatch-ff): stage2_errors 0 in all four samples, worst wrong flash decision 13.9 mV (Sevdel block benches at crossed corners, section 6) |
 | prof-ss, mm-wake | signoff sim signoff/sevdel.toml dc at ss alone (33.8 minutes) and signoff sim signoff/mismatch.toml wake at ss with two samples, on this circuit, 21 December 2026 (doc/timing.rst, section 13) |
 | servo attempt 3 | signoff sim wake at ss (nominal, two samples, four-sigma replica offset), tt and ff with the third servo, not kept (Sevdel design notes, section 41; build/signoff/hA-wake-*) |

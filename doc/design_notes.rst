@@ -1313,18 +1313,20 @@ marked; the part of row wake_servo_gain has the input too).
      - 0.777
      - 0.774
 
-The figures of section 47's loop for samples 21 and the row come from
-its signoff runs, the rest from the scratch copies (build/scratch/g,
-26 December 2026). A faster integral with the same proportional path
-gives the part of sample 10005 back to the CMFB's transient, and with
-1.2 pF the high-gain part of the row overshoots again. The kept loop lies
-between: RZ * CH is 0.16 us, and RZ * CY stays 31 ns.
+The figures of section 47's loop for sample 21, with and without the
+input, and for row wake_servo_gain come from its signoff runs
+(build/signoff/n-wake-mm64, n-wake-mm24-in, n-wake-gain50), the rest from
+the scratch copies (build/scratch/g and w, 26 December 2026). A faster
+integral with the same proportional path gives the part of sample 10005
+back to the CMFB's transient, and with 1.2 pF the part of row
+wake_servo_gain, whose second stage has more gain, overshoots again.
+The kept loop lies between: RZ * CH is 0.16 us, and RZ * CY stays 31 ns.
 
 The circuit as it stands (signoff sim, 26 December 2026, build/signoff/b-*):
 
-- dc bench: the I2 common mode 4.486, 3.65 and 1.416 mV from the taps' mid-point at
-  tt, ss and ff, and the decoded error 0.0321, 0.0353 and 0.0215% FS,
-  with no stage-2 errors. At tt the gap rings from -4.3 mV at 0.57 us
+- dc bench: the I2 common mode 4.486, 3.65 and 1.416 mV from the taps'
+  mid-point at tt, ss and ff, and the decoded error 0.0321, 0.0353 and
+  0.0215% FS, with no stage-2 errors. At tt the gap rings from -4.3 mV at 0.57 us
   after EN to +5.8 mV at 0.82 us and is 4.5 mV at the first strobe of
   the record, so the row holds there by 0.5 mV.
 - sine record at tt: 49.9996 dB against 50 dB, still missed
@@ -1332,15 +1334,23 @@ The circuit as it stands (signoff sim, 26 December 2026, build/signoff/b-*):
   which signoff read as met; it now prints four.
 - wake: every one of the 48 runs of make wake-mismatch within 1 us, the
   slowest 0.817 us (sample 21) and 0.861 us with the input (sample 21),
-  against 0.918 and 0.927 us with the loop of section 47 (build/signoff/
-  b-wake-mm, b-wake-mm-in). Rows wake_offset and wake_offset_input: 0.713
-  and 0.865 us, 0.757 and 0.885 us; row wake_servo_gain 0.777 us; the
+  against 0.918 and 0.927 us with the loop of section 47
+  (build/signoff/b-wake-mm, b-wake-mm-in). Rows wake_offset and
+  wake_offset_input: 0.713 and 0.865 us, 0.757 and 0.885 us; row wake_servo_gain 0.777 us; the
   replica offset at +83.4 and -83.4 mV 0.802 and 0.817 us
   (b-wake-offset). Nominal devices at tt, ss and ff, at -40, 27 and 85 C:
   0.627 us at most, at ss and -40 C (b-wt-*). Two samples at tt wake in
   0.612 and 0.624 us, two at ff in 0.639 and 0.544 us (b-wake-tt-mm,
   b-wake-ff-mm).
 
-The samples are the same parts as in section 47: only the values of
-three passive devices changed. settle2 and the two mismatch dc samples
-at ss were not run outside CI for this change.
+The samples draw the same random numbers as in section 47: only the
+sizes of three passive devices changed. settle2 and the two mismatch dc
+samples at ss were run only in CI22, the fresh-clone .ci/run of commit
+17d65a1, which gave every figure above that it runs, as the design runs
+did. settle2 at ss gives a c error of 0.719, 0.650 and 0.681% at -40, 27
+and 85 C, against 0.712, 0.657 and 0.689% in CI20: it grew by 0.007
+points, and stays listed as out of reach. The two mismatch samples at ss
+have no stage-2 errors, their worst wrong flash decisions are 24.3 and
+10.1 mV, and their I2 common mode stands at most 5.33 and 3.35 mV from
+the taps' mid-point; row cm_gap judges the nominal part only, and no
+figure of the gap under mismatch was kept from earlier runs to compare.

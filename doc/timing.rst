@@ -1169,3 +1169,51 @@ The run stays inside the 60-minute target on this machine; on the
 family-23 machine and the project's CI runner it stays open
 (signoff/pending, ci-time).
 
+
+18 The servo's loop of design note 48
+=====================================
+
+The servo loop of Sevdel design notes, section 48, changes the sizes of
+three passive devices and no device count. The fresh-clone .ci/run of
+commit 17d65a1 (CI22; 26 December 2026, 23:11:08 UTC to 00:17:31 UTC on
+27 December, empty HOME, CI=true, nothing else running) took 66.4
+minutes and 490 CPU-minutes (29231 s user and 163 s system time) on the
+same machine as CI20, and exited 0: signoff/sevdel.toml ended SIGNOFF
+OPEN, and signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS. The
+table lists the whole-modulator runs, from the first to the last file
+that each wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CI20
+     - CI22
+   * - dc at ff
+     - 32.0 min
+     - 57.0 min
+   * - dc at tt
+     - 33.0 min
+     - 60.0 min
+   * - sine at tt
+     - 33.1 min
+     - 60.2 min
+   * - dc at ss
+     - 34.7 min
+     - 64.8 min
+   * - dc at ss, sample 1 (signoff/mismatch.toml)
+     - 35.1 min
+     - 65.4 min
+   * - dc at ss, sample 2 (signoff/mismatch.toml)
+     - 35.2 min
+     - 66.0 min
+
+The work did not grow: the dc run at ss wrote 73049 time points, and a
+design run of the circuit of CI20 on the same day wrote 73047. Each step
+cost more; the dc run at ss took about 48 CPU-minutes of ngspice, and a
+nominal wake run at ss took 287 s alone after CI22
+(build/signoff/speed-wake-ss). The cause was not found. The project's CI
+runner ran the circuit of design note 47 (CI21, commit fbbe4a7) in 3333 s,
+55.5 minutes, before it failed on row cm_gap. The 60-minute target is
+missed on this machine by CI22 and stays open (signoff/pending,
+ci-time).

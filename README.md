@@ -46,15 +46,15 @@ the temperatures and the mismatch samples that the row names.
 | SNDR at -6 dBFS, 4096 cycles | >= 56 dB | not built | | model | |
 | Whole modulator, decoded mean of a 256-cycle DC input | <= 1% FS | 0.035% | ss | extracted core | CI22 |
 | Whole modulator, SNDR at -6 dBFS, 256-cycle record | >= 50 dB | 49.9996 dB, missed (49.29 dB in CI21, 50.08 dB in CI20, 58.67 dB in CI19 and 51.74 dB in CI18; it moves with each change of the stage-2 servo, and the cause is not traced; signoff/pending) | tt | extracted core | CI22 |
-| First-integrator settling to 0.5% of the settled value | <= 25 ns | 22.317 ns (whole part); 22.341 ns (int1 alone) | ss 85 C | extracted core | CI20 |
+| First-integrator settling to 0.5% of the settled value | <= 25 ns | 22.204 ns (whole part); 22.341 ns (int1 alone) | ss 85 C | extracted core | CI22 |
 | OTA DC gain, at OTA1's 15 uA | >= 60 dB | 64.08 dB | ss 85 C | extracted | CI20 |
 | OTA phase margin, worst of P2, P1, hold | >= 60 deg | 73.13 deg | tt -40 C | extracted | CI20 |
 | OTA common-mode loop phase margin | >= 45 deg | 82.50 deg | ff -40 C | extracted | CI20 |
 | Core DRC (KLayout and Magic), LVS | 0, match | 0, match | int1, ota, cmfb, int1_sc | extracted | CI20 |
 | Stage-2 equations and flash, 256 cycles | 0 cycles | 0 (worst wrong decision 5.09 mV) | ff | extracted core | CI22 |
-| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 22.97 mV, 11.08 mV rms) | ss sample 1 | extracted core | CI20 |
+| Stage-2 check under mismatch, 2 samples at ss | 0 cycles | 0 (worst wrong decision 24.31 mV, 10.76 mV rms) | ss sample 1 | extracted core | CI22 |
 | 3-bit DAC, all 128 codes against their ones count | 0 codes | 0 | tt, ss, ff | schematic | CI20 |
-| Stage-2 coefficient c | <= 0.5% | 0.71% (out of reach, three attempts) | ss -40 C | extracted core | CI20 |
+| Stage-2 coefficient c | <= 0.5% | 0.72% (out of reach, three attempts) | ss -40 C | extracted core | CI22 |
 | I2 common mode against the taps' mid-point | <= 5 mV | 4.486 mV at the first strobe of the record (3.65 mV at ss, 1.42 mV at ff; 5.631 mV at ss in the project's CI run of fbbe4a7, Sevdel design notes, section 48) | tt | extracted core | CI22 |
 | Strobe after the P2D fall | >= 0.2 ns | 0.606 ns | ff 27 C | extracted core | CI20 |
 | Shortest P1 or P2 pulse | >= 20 ns | 26.97 ns | ss -40 C | extracted core | CI22 |
@@ -80,6 +80,8 @@ The runs are listed below.
 
 | Run | What it is |
 | --- | --- |
+| CI22 | fresh-clone .ci/run of commit 17d65a1, 26 December 2026, 23:11 UTC to 00:18 UTC on 27 December, 66.4 minutes and 490 CPU-minutes on the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS, unattended; the first CI run of the servo loop of design note 48, and over the 60-minute target (doc/timing.rst, section 18) |
+| CI21 | the project's CI run of commit fbbe4a7, the servo of design note 47: exit 2 after 3333 s, row cm_gap 5.631 mV at ss against 5 mV (design note 48); its sine record gave 49.29 dB, as did a local fresh-clone run of the same commit, which did not finish |
 | CI20 | fresh-clone .ci/run of commit 7dd1ced, 23 December 2026, 11:58 to 12:34 UTC, 35.5 minutes and 270 CPU-minutes on the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS, unattended; the first CI run of the sampled servo of design note 46 (doc/timing.rst, section 17) |
 | CI19 | fresh-clone .ci/run of commit bb56b9c, 23 December 2026, 05:45 to 06:19 UTC, 33.1 minutes and 248 CPU-minutes on the 8-core machine (an AMD EPYC of a later family than that of CI14 to CI18), exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS, unattended; the first CI run of the whole part on the wired int1 and of the servo of design note 45 (doc/timing.rst, section 16) |
 | CI18 | fresh-clone .ci/run of commit 1442d06, 22 December 2026, 22:42 UTC to 00:16 UTC on 23 December, 94.0 minutes and 694 CPU-minutes on the 8-core machine, exit 0: signoff/sevdel.toml SIGNOFF OPEN, signoff/mismatch.toml and signoff/core.toml SIGNOFF PASS, unattended; every figure of the whole part equals CI16's, and signoff/core.toml judges the wired int1 (doc/timing.rst, section 15) |

@@ -231,13 +231,12 @@ them are listed below. Where a figure is given, the run is named.
        about 250 ns after power-down on 10 uA, and the replica had no top
        current until they arrived. Those branches now carry 40 and 20 uA,
        and the wake at ss on the extracted core fell from 0.98 to 0.66 us.
-       The stage-2 servo of D6 now takes the buffer's offset out of the
-       I2 common mode: cm_gap is 3.36, 3.02 and 5.05 mV at tt, ss and ff
-       (design note 28). At ff what is left is the CMFB's share ripple
-       between the cycle mean that the servo holds and the strobe, so row
-       cm_gap stays open there by 0.05 mV. The wake at ss is 0.68 us.
-     - dc bench, row cm_gap (open at ff); wake bench, rows wake and
-       wake_fast.
+       The stage-2 servo of D6 takes the buffer's offset out of the I2
+       common mode; it now samples the common mode at the strobe (design
+       notes 28 and 46 to 48). In CI22 cm_gap is 4.486, 3.65 and 1.416 mV
+       at tt, ss and ff, the most at the first strobe of the record at
+       tt, and the wake at ss is 0.627 us.
+     - dc bench, row cm_gap; wake bench, rows wake and wake_fast.
    * - D6
      - Under mismatch at ss, one of two fixed-seed samples put the I2
        common mode 30.5 mV above the taps' mid-point, and one flash
@@ -287,7 +286,9 @@ The cases raised on the revised plan are listed below.
        signoff/mismatch.toml. CI took 77 minutes (CI14), 117.5 (CI15)
        and 99.5 (CI16) on the same machine, against a target of 60 and a
        limit of 120, and the project's CI run of 4a9c00d failed one second
-       inside that limit. The core's benches now have CI's own 120 minutes, so
+       inside that limit. On a later machine CI19 and CI20 took 33.1 and
+       35.5 minutes, and CI22 66.4 minutes for the same number of time
+       steps (doc/timing.rst, section 18). The core's benches now have CI's own 120 minutes, so
        its niced runs can no longer time out before CI's own wall. The run is
        bound by its work: the target needs the whole-modulator runs about
        a third shorter, through fewer logic transistors, and stays open
